@@ -3,6 +3,10 @@
 #   make sim       the whole generator at typical, with a PNG of the sine and its spectrum
 #   make test      what CI runs: measurement tests, then signoff run on every configuration
 #   make load-sweep  the filter's gain against the pin load (design review R2)
+#   make layout    the drawn biquad 2 (Magic, batch) -> build/layout/biquad2.mag (+ .gds), and its PNG
+#   make crossings the short benches and chain_1m at the crossings, once (docs/crossings.md)
+#   make cpu       each bench's CPU time at typical against its budget, into the README
+#   make mc        chain_1m and chain_200k at typical over 10 fixed mismatch seeds (docs/mc.md)
 #   make results   signoff run, then the README's results table (make summary: the table alone)
 #   make bench B=osc_span [C=tt]   one bench at one corner while designing
 #   make clean
@@ -16,7 +20,8 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt
 B ?= osc_span
 C ?= tt
 
-.PHONY: netlist sim test bench clean rtl-build rtl-test typical slow fast corner results summary load-sweep
+.PHONY: netlist sim test bench clean rtl-build rtl-test typical slow fast corner results summary load-sweep layout \
+        crossings mc deps cpu
 
 netlist: $(NETLISTS)
 
@@ -26,12 +31,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@$(XSCHEM) -o build/xschem xschem/$*.sch >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
 
-bench: netlist rtl-build
+bench: netlist layout rtl-build
 	signoff sim signoff/bident_sine.toml $(B) --corner $(C)
+
+# The Python packages that the measurements and the plot import (numpy, matplotlib), where missing
+deps:
+	bash tools/deps.sh plot
 
 # The whole generator at typical (the main job): sine at the reset code, START, the first steps.
 WHOLE_RUN := build/signoff/bident_sine.sim.whole/spec/whole/tt
-sim: netlist rtl-build
+sim: deps netlist layout rtl-build
 	signoff sim signoff/bident_sine.toml whole --corner tt
 	@mkdir -p build/sim
 	$(PYTHON) tools/plot_sine.py $(WHOLE_RUN)/whole.txt build/sim/whole.png "whole generator, tt, reset code 27 (schematic)"
@@ -42,22 +51,54 @@ BENCHES := osc_span osc_start osc_cm vi_loop cmfb chain_200k chain_1m whole
 typical: ; $(MAKE) corner CORNER=tt
 slow:    ; $(MAKE) corner CORNER=ss_cold
 fast:    ; $(MAKE) corner CORNER=ff_hot
-corner: netlist rtl-build
+corner: netlist layout rtl-build
 	@for b in $(BENCHES); do signoff sim signoff/bident_sine.toml $$b --corner $(CORNER) || exit 1; done
 
 # R2's record: the filter's gain at code 27 against the pin load 0 .. 1 pF a side, at typical
-load-sweep: netlist
+load-sweep: netlist layout
 	signoff sim signoff/bident_sine.toml load_sweep --corner tt --out build/load_sweep
+
+# The crossings of process, supply, temperature and passives that the three corners do not hold
+# (crossings/crossings.toml, outside signoff/ so CI does not run it): each block's short benches and
+# chain_1m, two runs at a time; the figures go into docs/crossings.md. About 1.5 h of CPU.
+JOBS ?= 2
+crossings: netlist layout rtl-build
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+# Each bench's CPU time at tt against the architecture's budgets, into the README (D6)
+cpu: netlist layout rtl-build
+	$(PYTHON) tools/cpu.py --jobs 3
+
+# Mismatch of the chain at typical: chain_1m and chain_200k over 10 fixed seeds (THD, HD2, HD3,
+# amplitude, reference code), recorded in docs/mc.md with the run. Failures are recorded too.
+mc: netlist layout rtl-build
+	$(PYTHON) tools/mc.py --samples 10 --jobs $(JOBS)
 
 # Every row at every corner (signoff run, 30 .. 35 min on 8 cores), then the README's results table.
 RUN_DIR := build/signoff/bident_sine
-results: netlist rtl-build
+results: netlist layout rtl-build
 	@mkdir -p build/signoff
 	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!README.md' || echo ' with uncommitted changes')" > $(RUN_DIR).commit
+	@cp $(RUN_DIR).commit build/signoff/biquad.commit
 	-signoff run signoff/bident_sine.toml
+	-signoff run signoff/biquad.toml
 	$(MAKE) summary
 summary:
 	$(PYTHON) tools/summary.py signoff/bident_sine.toml $(RUN_DIR) README.md
+	$(PYTHON) tools/summary.py signoff/biquad.toml build/signoff/biquad README.md
+
+# The drawn biquad 2: layout/biquad.tcl in Magic (batch, the kit's device generators) writes
+# build/layout/biquad2.mag, the cells under it and biquad2.gds; layout/plot.py draws the PNG of
+# docs/plots/biquad_layout.png from that GDS. signoff/biquad.toml checks and simulates it.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && BIQUAD_GDS=1 magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/biquad.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep -q "^magic drc count: 0$$" build/layout/magic.log || { grep -i "error\|drc count" build/layout/magic.log; echo "layout: Magic's DRC is not clean"; exit 1; }
+	@test -s build/layout/biquad2.mag && test -s build/layout/biquad2.gds || { echo "layout: no biquad2.mag/.gds"; exit 1; }
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/biquad2.gds build/layout/biquad_layout.png
+	@echo "layout: build/layout/biquad2.mag, build/layout/biquad_layout.png (docs/plots/biquad_layout.png is a copy of it)"
 
 clean:
 	rm -rf build
@@ -68,5 +109,5 @@ clean:
 # What CI runs (.ci/run calls it): leaves netlisted, the logic built, then tests/run.py, which
 # runs the measurement tests, the logic's benches and `signoff run` on each configuration,
 # prints signoff/pending and closes with "N passed, N failed".
-test: netlist rtl-build
+test: netlist layout rtl-build
 	$(PYTHON) tests/run.py

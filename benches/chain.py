@@ -3,10 +3,15 @@
 Method, as the datasheet gives it (one corner, one sample, in $SIGNOFF_DIR):
   1. Set I_TUN near the target: an oscillator transient at I_TUN = f / (0.5 MHz/uA), a second
      at I_TUN scaled by the miss; f_osc is measured on the second (whole periods of VCP - VCN).
+     These run the bias block and the oscillator alone (the core's own instance lines, so the
+     same wiring and, under mismatch, the same devices), with the DAC's input diode on ITUN_CP.
   2. Find the reference code: the code whose transistor AC centre (dac6 + filter + 0.5 pF per
      side pin load + pkdet's input) is nearest that f_osc. f0 is close to linear in
      k = 0.7 + 0.7 code/63 (eq. 3, 4): AC sweeps at codes 0 and 63 place it, then the codes
-     on either side of the estimate decide.
+     on either side of the estimate decide. The sweeps run without the kit buffers (the code as
+     ideal levels on the DAC's bits), a code an alterparam in one ngspice run; the oscillator
+     stays in the deck, held in reset, only so that every device draws the same mismatch as in
+     the chain (a deck of one sample draws devices in netlist order).
   3. Run the chain (bias, osc, dac6, filter, pkdet, pin load, kit buffers holding the code)
      from RST_N's release at that code and I_TUN: THD over 8 whole periods after settling
      (2nd..9th; HD2 and HD3 printed too), amplitude (peak differential), supply current of
@@ -82,6 +87,36 @@ def read_value(text, name):
 LEVELS = ["osc.spice", "biquad.spice", "filter.spice", "core.spice"]
 
 
+def core_lines(instances):
+    """The named instance lines of bident_sine_core (spice/core.spice), in the core's order, with
+    the wire-load capacitors whose nets they all use; the core's VSS becomes node 0. A deck made
+    of a prefix of the core's instances draws, under mismatch, the same devices as the core."""
+    with open(os.path.join(ROOT, "spice", "core.spice")) as f:
+        text = f.read()
+    m = re.search(r"^\.subckt\s+bident_sine_core\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError("spice/core.spice: no subckt bident_sine_core")
+    stmts = []
+    for ln in m.group(1).splitlines():
+        if ln.startswith("+") and stmts:
+            stmts[-1] += " " + ln[1:]
+        elif ln.strip() and not ln.lstrip().startswith("*"):
+            stmts.append(ln)
+    order = [st.split()[0].lower() for st in stmts]
+    want = [i.lower() for i in instances]
+    missing = [i for i in want if i not in order]
+    if missing:
+        raise BenchError(f"spice/core.spice has no instance {', '.join(missing)}")
+    if [o for o in order if o in want] != want:
+        raise BenchError("the instances must be asked for in the core's order")
+    fix = lambda st: " ".join("0" if tok.upper() == "VSS" else tok for tok in st.split())
+    picked = [fix(st) for st in stmts if st.split()[0].lower() in want]
+    nets = {tok.lower() for st in picked for tok in st.split()[1:] if "=" not in tok}
+    wires = [fix(st) for st in stmts if st.split()[0].lower().startswith("cw_")
+             and st.split()[1].lower() in nets]
+    return "\n".join(picked + wires) + "\n"
+
+
 def core_instance(itun, code, rst_delay=None):
     """The bench around bident_sine_core: supplies through 0 V ammeters (one a block), IREF and
     ITUN as bench currents into the pins, RST_N and CAPSEL behind 1 kohm with 5 ns edges, the
@@ -131,18 +166,41 @@ cloadn outn 0 0.5p
 """
 
 
+def supplies(itun, blocks):
+    """The supply (a 0 V ammeter a block, as the core's VDD_<block> ports) and the bench currents
+    into IREF and ITUN, each with a 100 Mohm, 1 pF source, for a deck of the core's own lines."""
+    return ("vsup vsup 0 {vdd}\n" + "".join(f"vdd_{b} vsup vdd_{b} 0\n" for b in blocks)
+            + "iiref vsup iref 5u\nriref iref 0 100meg\nciref iref 0 1p\n"
+            + f"iitun vsup itun {itun:.6e}\nritun itun 0 100meg\ncitun itun 0 1p\n")
+
+
 def osc_frequency(itun, cpu, tag, periods):
-    """Transient of the core's oscillator at I_TUN; f from the last `periods` whole periods of
-    VCP - VCN. The record is `periods` + 6 expected periods plus 2 us, which leaves room for the
-    start (< 5 us at 1 MHz, osc_start). 250 points a period place a crossing to well under 0.1 %
-    of a period."""
+    """Transient of the bias block and the oscillator alone at I_TUN, from RST_N's release at
+    0.5 us; f from the last `periods` whole periods of VCP - VCN. ITUN_CP sinks its copy from a
+    pfet diode of the DAC's input size (dac6's XMPIN). The record is `periods` + 6 expected
+    periods plus 2 us, which leaves room for the start (< 5 us at 1 MHz, osc_start). 250 points
+    a period place a crossing to well under 0.1 % of a period."""
     f_guess = itun * HZ_PER_AMP
     t_end = (periods + 6) / f_guess + 2e-6
-    body = core_instance(itun, 27, 0.5e-6) + f"""
+    body = f"""
+{supplies(itun, ["bias", "osc", "dac"])}vrst rst_src 0 pwl(0 0 0.5u 0 0.505u {{vdd}})
+rrst rst_src rst_n 1k
+vcapsel capsel_src 0 0
+rcapsel capsel_src capsel 1k
+* the core's bias and oscillator instances
+{core_lines(["xbias", "xosc"])}* the DAC's input diode (dac6 XMPIN) as ITUN_CP's load
+xmpin itun_cp itun_cp vdd_dac vdd_dac sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64
++ pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+* the filter's input as the capacitor nodes' load: ota_in's source-degenerated pair (W/L = 24/0.5),
+* 24.6 fF a side at ss_cold by ota_in_tri's cin_ff; without it the chain's f_out fell 0.9 % below
+* the trim's f_osc at tt (the reference code is chosen among codes ~1.1 % apart)
+cfinp vcp 0 25f
+cfinn vcn 0 25f
 .save v(vcp) v(vcn)
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=10
 tran {1 / f_guess / 250:.4e} {t_end:.4e} 0 {1 / f_guess / 250:.4e}
 wrdata osc_{tag}.txt v(vcp) v(vcn)
 .endc
@@ -154,24 +212,50 @@ wrdata osc_{tag}.txt v(vcp) v(vcn)
     return f
 
 
-def ac_centres(itun, codes, cpu):
-    """Centre frequency of the filter's AC response (dac6 + filter + pin load, oscillator held
-    in reset) at each code: the peak of |OUTP - OUTN| for a 1 V differential input, placed by
-    spectrum.ac_peak on a sweep of 100 points a decade over f_nominal/5 .. 5 f_nominal."""
-    out = {}
+def ac_centres(itun, codes, cpu, tag):
+    """Centre frequency of the filter's AC response at each code, in one ngspice run: bias,
+    oscillator (held in reset), dac6, filter and detector as in the core, the code as ideal
+    levels on the DAC's bits, the 0.5 pF a side pin load; the peak of |OUTP - OUTN| for a 1 V
+    differential input, placed by spectrum.ac_peak on a sweep of 100 points a decade over
+    f_nominal/2.5 .. 2.5 f_nominal (f0 spans 0.6 .. 1.45 f_osc over the codes and corners)."""
     f_nom = itun * HZ_PER_AMP
+    steps = ""
     for code in codes:
-        body = core_instance(itun, code) + f"""
+        sets = "".join(f"alterparam c{i}={v}\n" for i, v in enumerate(bits(code)))
+        steps += (f"{sets}reset\nac dec 100 {f_nom / 2.5:.4e} {f_nom * 2.5:.4e}\n"
+                  f"let g = vdb(outp, outn)\nwrdata ac_{code}.txt g\n")
+    body = f"""
+.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
+{supplies(itun, ["bias", "osc", "dac", "filt", "pkd"])}* the oscillator held in reset; CAPSEL low
+vrst rst_n 0 0
+vcapsel capsel 0 0
+* the code on the DAC's bits (the kit buffers' outputs in the core)
+vb0 b0 0 {{c0*vdd}}
+vb1 b1 0 {{c1*vdd}}
+vb2 b2 0 {{c2*vdd}}
+vb3 b3 0 {{c3*vdd}}
+vb4 b4 0 {{c4*vdd}}
+vb5 b5 0 {{c5*vdd}}
+* the detector's controls held: no clear, tracking, HIT clear off, update on
+vclr clr 0 0
+vtrack track 0 {{vdd}}
+vfclr fclr 0 0
+vupd upd 0 {{vdd}}
+* AC drive of the filter's input, differential 1 V, common mode VDD/2
+vfinp finp 0 dc {{vdd/2}} ac 0.5
+vfinn finn 0 dc {{vdd/2}} ac -0.5
+{core_lines(["xbias", "xosc", "xdac", "xfilt", "xpkd"])}* pin load: 0.5 pF per side
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-op
-ac dec 100 {f_nom / 5:.4e} {f_nom * 5:.4e}
-let g = vdb(outp, outn)
-wrdata ac_{code}.txt g
-.endc
+set numdgt=10
+{steps}.endc
 """
-        ngspice(f"ac_{code}", body, cpu)
+    ngspice(f"ac_{tag}", body, cpu)
+    out = {}
+    for code in codes:
         names, cols = spectrum.read_wrdata(os.path.join(env("SIGNOFF_DIR"), f"ac_{code}.txt"))
         out[code] = spectrum.ac_peak(cols[names[0]], cols[names[1]])[0]
     return out
@@ -192,18 +276,17 @@ def main(argv):
         itun = itun0 * f_target / f1
         f_osc = osc_frequency(itun, cpu, "trim2", 8)
         # 2. the reference code
-        ends = ac_centres(itun, [0, 63], cpu)
+        ends = ac_centres(itun, [0, 63, 27], cpu, "ends")
         k0, k63 = 0.7, 1.4
         # f0 ~ proportional to k: k at which f0 = f_osc, then the code
         k_star = k0 + (k63 - k0) * (f_osc - ends[0]) / (ends[63] - ends[0])
         c_star = (k_star - 0.7) * 63 / 0.7
         near = sorted({min(63, max(0, int(math.floor(c_star)) + d)) for d in (0, 1)})
         centres = dict(ends)
-        centres.update(ac_centres(itun, [c for c in near if c not in centres], cpu))
+        rest = [c for c in near if c not in centres]
+        if rest:
+            centres.update(ac_centres(itun, rest, cpu, "near"))
         ref = min(centres, key=lambda c: abs(centres[c] - f_osc))
-        # f0 at code 27 against eq. (5) (f0/f_osc = 1 at code 27, typical)
-        if 27 not in centres:
-            centres.update(ac_centres(itun, [27], cpu))
         # 3. the chain at the reference code
         period = 1 / f_osc
         t_meas0 = 0.5e-6 + SETTLE_PERIODS * period
@@ -214,6 +297,7 @@ def main(argv):
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=10
 tran {step:.4e} {t_end:.4e} 0 {step:.4e}
 wrdata chain.txt v(outp) v(outn) i(vdd_bias) i(vdd_osc) i(vdd_dac) i(vdd_filt) i(vdd_pkd) i(vdd_buf)
 .endc

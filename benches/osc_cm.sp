@@ -30,7 +30,7 @@ xcnh  vdd 0 vcn vh iref cnh cmp
 xcnl  vdd 0 vl vcn iref cnl cmp
 xscc  vdd 0 cph cpl cnh cnl rst_n q qb tone scc
 xcap  vdd 0 isrc isnk q qb rst_n 0 vh vl vcp vcn capbank
-xcm   vdd 0 vcp vcn vcm iref vbp itrim_cm itp iti itc rst_n osc_cm
+xcm   vdd 0 vcp vcn vh vl iref vbp itrim_cm itp iti itc rst_n osc_cm
 * wire load estimates as in spice/osc.spice
 cwvcp  vcp  0 10f
 cwvcn  vcn  0 10f
@@ -77,25 +77,55 @@ foreach it 0.1u 5u
   ac dec 40 100 100meg
   let lg = -i(vprobe)/(1 + i(vprobe))
   set case = "at I_TUN $it"
-* pm-begin: phase margin (deg) of the loop gain lg (the return ratio, positive at low frequency)
+* pm-begin: phase margin (deg) of the loop gain lg (the return ratio): the least of 180 + phase over every
+* unity-gain crossing. The loop's sign is judged at the sweep's first point against its type there:
+* for negative feedback the phase follows the magnitude's slope (Bode: -90 deg per -20 dB/dec), so a
+* type-0 loop starts near 0 deg and a live type-2 loop (an integrator and C_o) near -180 deg; an
+* inverted loop starts 180 deg away from that and fails. The phase is taken in the turn (k 360 deg)
+* that puts its first point within 180 deg of the slope's phase.
   let lg_db = db(lg)
   let lg_ph = 180/pi*cph(lg)
+  let pm_f = real(frequency)
+  let pm_slope = (lg_db[1] - lg_db[0])/log10(pm_f[1]/pm_f[0])
+  let pm_dev = lg_ph[0] - 4.5*pm_slope
+  let pm_turn = floor((pm_dev + 180)/360)
+  let pm_dev = pm_dev - 360*pm_turn
+  if abs(pm_dev) > 90
+    set pm_failed = 1
+  end
+  let pm = 1e9
   let pm_fc = -1
-  let pm_ph = 1e9
-  meas ac pm_fc when lg_db=0 fall=1 > /dev/null
-  meas ac pm_ph find lg_ph at=pm_fc > /dev/null
-  if pm_fc <= 0
+  let pm_nc = 0
+  let pm_i = 1
+  while pm_i < length(lg_db)
+    let pm_a = lg_db[pm_i - 1]
+    let pm_b = lg_db[pm_i]
+    let pm_x = 0
+    if pm_a > 0
+      if pm_b <= 0
+        let pm_x = 1
+      end
+    else
+      if pm_b > 0
+        let pm_x = 1
+      end
+    end
+    if pm_x > 0
+      let pm_t = pm_a/(pm_a - pm_b)
+      let pm_c = 180 + lg_ph[pm_i - 1] + pm_t*(lg_ph[pm_i] - lg_ph[pm_i - 1]) - 360*pm_turn
+      let pm_nc = pm_nc + 1
+      if pm_c < pm
+        let pm = pm_c
+        let pm_fc = pm_f[pm_i - 1]*exp(pm_t*ln(pm_f[pm_i]/pm_f[pm_i - 1]))
+      end
+    end
+    let pm_i = pm_i + 1
+  end
+  if pm_nc < 1
     set pm_failed = 1
   end
-  if pm_ph > 1e8
-    set pm_failed = 1
-  end
-  if abs(lg_ph[0]) > 90
-    set pm_failed = 1
-  end
-  let pm = 180 + pm_ph
   let pm_fc_mhz = pm_fc/1e6
-  echo "loop $case: crossover $&pm_fc_mhz MHz, margin $&pm deg"
+  echo "loop $case: crossover $&pm_fc_mhz MHz, margin $&pm deg ($&pm_nc unity-gain crossings)"
   if pm < $worst
     set worst = "$&pm"
   end

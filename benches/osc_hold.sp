@@ -8,6 +8,11 @@ osc_hold: triangle amplitude with the sink current 3 % low, at 10 us and 200 us,
 * at any I_chg (no part of the product is changed).
 * A(t) is the differential triangle's amplitude, (max - min)/2 of VCP - VCN over the two periods
 * before t (mV). RST_N is released at 1 us; loads as in osc_span.
+* Also printed: trim_pct, osc_cm's trim current at 200 us in % of the source current, and trim_top_pct,
+* the top of its range (the tails ITP + ITI that it copies), read through 0 V probes in its lines.
+* Maximum step 2 ns (a 500th of the period) with chgtol = 1e-16 C, as spice/osc.spice sets for every deck
+* that includes it (this one instances the blocks one by one): docs/notes/osc-latch-timestep.md.
+.option chgtol=1e-16
 
 VDD vdd 0 {vdd}
 IREF vdd iref 5u
@@ -25,7 +30,11 @@ xcnh  vdd 0 vcn vh iref cnh cmp
 xcnl  vdd 0 vl vcn iref cnl cmp
 xscc  vdd 0 cph cpl cnh cnl rst_n q qb tone scc
 xcap  vdd 0 isrc isnk q qb rst_n 0 vh vl vcp vcn capbank
-xcm   vdd 0 vcp vcn vcm iref vbp itrim itp iti itc rst_n osc_cm
+xcm   vdd 0 vcp vcn vh vl iref vbp itrim_cm itp_cm iti_cm itc rst_n osc_cm
+* probes (0 V) of the trim and of the two tails that bound it
+Vptr itrim_cm itrim 0
+Vptp itp_cm itp 0
+Vpti iti_cm iti 0
 * wire load estimates as in spice/osc.spice
 cwvcp  vcp  0 10f
 cwvcn  vcn  0 10f
@@ -54,11 +63,11 @@ Ilsn lsn 0 5u
 Rls lsp lsn 190k
 xtl tone 0 0 vdd vdd tone_l sky130_fd_sc_hd__inv_1
 
-.save v(vcp) v(vcn) v(tone)
+.save v(vcp) v(vcn) v(tone) i(vsrcm) i(vptr) i(vptp) i(vpti)
 
 .control
 set num_threads=1
-tran 2n 200u 0 4n
+tran 2n 200u 0 2n
 let vd = v(vcp) - v(vcn)
 meas tran a10max max vd from=8u to=10u > /dev/null
 meas tran a10min min vd from=8u to=10u > /dev/null
@@ -70,5 +79,15 @@ let drift = 100*(a200/a10 - 1)
 echo "amp_10us_mv = $&a10"
 echo "amp_200us_mv = $&a200"
 echo "drift_pct = $&drift"
+* the common-mode trim over the last 2 us, in % of the source current: where it sits and its top
+* (osc_cm's trim is a copy of the tails' steered currents, so it spans 0 .. ITP + ITI)
+meas tran isrc_avg avg i(vsrcm) from=198u to=200u > /dev/null
+meas tran itrim_avg avg i(vptr) from=198u to=200u > /dev/null
+meas tran itp_avg avg i(vptp) from=198u to=200u > /dev/null
+meas tran iti_avg avg i(vpti) from=198u to=200u > /dev/null
+let trim_pct = 100*itrim_avg/isrc_avg
+let trim_top_pct = 100*(itp_avg + iti_avg)/isrc_avg
+echo "trim_pct = $&trim_pct"
+echo "trim_top_pct = $&trim_top_pct"
 .endc
 .end

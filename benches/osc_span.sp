@@ -2,7 +2,8 @@ osc_span: oscillator tuning span, f at I_TUN = 0.1 uA and 5 uA, CAPSEL = 0, load
 * Rows: osc_span_low (f_low_khz <= 100), osc_span_high (f_high_khz >= 1000), osc_2m (stretch, >= 2000 at tt).
 * The oscillator from reset: RST_N released at 1 us through a kit buffer (5 ns edge), then the
 * frequency is taken over whole periods of TONE (rising edges at VDD/2), after the first ones:
-* rises 2 .. 5 at 0.1 uA (3 periods), rises 3 .. 13 at 5 uA (10 periods).
+* rises 2 .. 5 at 0.1 uA (3 periods), rises 3 .. 13 at 5 uA (10 periods, inside a 10 us record: at ss_cold
+* the 13th rise comes near 8 us).
 * Load: VCP/VCN drive a stand-in for ota_in's input: its lvt pair (W/L = 8/1), one 5 uA tail a side,
 * R_S = 190 kohm between the sources, drains at VDD (the stand-in is used so that this bench does not
 * move with the filter cell's internals; its input devices are those of ota_in). TONE drives a kit
@@ -66,7 +67,7 @@ set f_low = "$&flo"
 * --- I_TUN = 5 uA: about 2.5 MHz expected (eq. 1)
 alterparam itun = 5u
 reset
-tran 1n 8u 0 1n
+tran 1n 10u 0 1n
 let vth = 0.5 * v(vdd)[0]
 meas tran th3 when v(tone)=vth rise=3 > /dev/null
 meas tran th13 when v(tone)=vth rise=13 > /dev/null

@@ -38,19 +38,23 @@ let tt = t[0,np-1]
 let w = 2*pi*fin
 let c1 = 2*mean(x*cos(w*tt))
 let s1 = 2*mean(x*sin(w*tt))
+let c2 = 2*mean(x*cos(2*w*tt))
+let s2 = 2*mean(x*sin(2*w*tt))
 let c3 = 2*mean(x*cos(3*w*tt))
 let s3 = 2*mean(x*sin(3*w*tt))
 let a1 = sqrt(c1*c1 + s1*s1)
+let a2 = sqrt(c2*c2 + s2*s2)
 let a3 = sqrt(c3*c3 + s3*s3)
+let hd2_dbc = 20*log10(a2/(a1 + 1e-30) + 1e-15)
 let hd3_dbc = 20*log10(a3/(a1 + 1e-30))
 let gm_us = a1/(vpk/2)*1e6
 * no fundamental: the figures are withdrawn, so the run gives no value
 if a1 < 1e-15
   echo "Error: ota_lin found no fundamental in the output current"
-  unlet hd3_dbc gm_us
+  unlet hd2_dbc hd3_dbc gm_us
 end
 * --- measure: harmonics over whole periods (end)
 let gm_ratio_eq2 = gm_us*1e-6/(2*(ic/ib)/rs)
-print hd3_dbc gm_us gm_ratio_eq2
+print hd2_dbc hd3_dbc gm_us gm_ratio_eq2
 .endc
 .end

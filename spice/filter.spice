@@ -26,7 +26,9 @@ xcore VDD VSS INP INN OUTP OUTN CAPSEL VBN VBP VCM ICP K1N1 K1N1 K1N2 K1N2 K2N1 
 .subckt filter_core VDD VSS INP INN OUTP OUTN CAPSEL VBN VBP VCM ICP K1O1 K1G1 K1O2 K1G2
 + K2O1 K2G1 K2O2 K2G2 K3O1 K3G1 K3O2 K3G2
 xb1 VDD VSS INP INN M1P M1N CAPSEL VBT VBP VCM ICP K1O1 K1G1 K1O2 K1G2 biquad_in c1w=30 c1bw=90
-xb2 VDD VSS M1P M1N M2P M2N CAPSEL VBT VCM ICP K2O1 K2G1 K2O2 K2G2 biquad c1w=30 c1bw=90
+* biquad 2: the drawn cell biquad2 (layout/biquad.tcl; its extracted netlist in every bench, its
+* schematic spice/biquad2.spice, the devices of biquad with C1/C2 from one MIM unit)
+xb2 VDD VSS M1P M1N M2P M2N CAPSEL VBT VCM ICP K2O1 K2G1 K2O2 K2G2 biquad2
 * biquad 3: C1 MIM 26 x 26 um (1.37 pF) + ~0.1 pF of parasitics = 1.47 pF; bank sized for
 * 20 pF in total with the load at CAPSEL = 1
 xb3 VDD VSS M2P M2N OUTP OUTN CAPSEL VBT VCM ICP K3O1 K3G1 K3O2 K3G2 biquad c1w=26 c1bw=96

@@ -9,13 +9,24 @@
 *   CAPSEL   in, CMOS     1: C_o x10 (the 10 .. 100 kHz range, later work)
 *   VBN      in, bias     IREF gate line from bias (5 uA nfet_01v8 W/L = 2/2 unit)
 *   VBP      in, bias     pfet gate line from bias (5 uA pfet_01v8_lvt W/L = 8/2 unit)
-*   VH VCM VL in, bias    0.6 / 0.5 / 0.4 VDD ladder taps (gates only)
+*   VH VL    in, bias     thresholds from bias's own string for the oscillator: V_A +- I_B R_U, 0.36 V apart
+*                         at typical, V_A = VDD/2 (gates, and the reset precharge)
+*   VCM      in, bias     not used: osc_cm takes its reference from VH and VL (docs/notes/osc-shared-ladder.md);
+*                         kept for the interface
 *   VCP VCN  out          capacitor nodes: the differential triangle, each VL <-> VH, half a period apart;
 *                         load: ota_in's input pair (~20 fF per side)
 *   TONE     out, CMOS    square wave at f_osc (kit buffer) to the calibration logic
 * Blocks: vi_conv (current-division V-I converter), four cmp (VCP/VCN against VH/VL), scc (latch),
 * capbank (steering switches, C_o, CAPSEL bank, precharge), osc_cm (common-mode loop).
 * Ideal capacitors here are wire load estimates only.
+* Simulator setting for the oscillator (docs/notes/osc-latch-timestep.md): the SR latch's and the
+* gates' nodes swing a few fC (5 fF x 1.8 V), under ngspice's default charge tolerance (chgtol =
+* 1e-14 C), so the time-step control did not look at them. A step that spans a comparator's fast
+* rise can land the latch on its metastable root with both its inputs inactive, and at a step of ns
+* (>> the latch's ps) the implicit integration then holds it there (runt TONE bursts). chgtol =
+* 1e-16 C lowers the odds; it does not remove them (the note lists the steps at which they remain).
+* It applies to every deck that includes this file.
+.option chgtol=1e-16
 .subckt osc VDD VSS ITUN ITUN_CP RST_N CAPSEL VBN VBP VH VCM VL VCP VCN TONE
 xvi   VDD VSS ITUN ITUN_CP VBN VBP VH VL isrc isnk itrim itp iti itc vi_t vi_t vi_b vi_b vi_conv
 xcph  VDD VSS VCP VH  VBN cph cmp
@@ -24,7 +35,7 @@ xcnh  VDD VSS VCN VH  VBN cnh cmp
 xcnl  VDD VSS VL  VCN VBN cnl cmp
 xscc  VDD VSS cph cpl cnh cnl RST_N q qb TONE scc
 xcap  VDD VSS isrc isnk q qb RST_N CAPSEL VH VL VCP VCN capbank
-xcm   VDD VSS VCP VCN VCM VBN VBP itrim itp iti itc RST_N osc_cm
+xcm   VDD VSS VCP VCN VH VL VBN VBP itrim itp iti itc RST_N osc_cm
 * wire load estimates
 cwvcp  VCP  VSS 10f
 cwvcn  VCN  VSS 10f

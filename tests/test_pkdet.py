@@ -51,7 +51,8 @@ def run_case(case, blocks, params=None, values='', subs=None):
 
 
 class DroopAndRatio(unittest.TestCase):
-    """pkdet_droop: 1 pA on 5 pF is 0.2 V/s (32 uV over the 160 us hold)."""
+    """pkdet_droop: 1 pA on 5 pF is 0.2 V/s (6 uV over the 30 us hold window). The trip is read
+    half a crest step (0.0005 A) under the crossing, so delta_pct reads 0.05 over 100 (1 - ktr)."""
     blocks = (measure_block('benches/pkdet_droop.sp', 'hold droop and trip'),
               measure_block('benches/pkdet_droop.sp', 'worst droop and ratio'))
 
@@ -66,40 +67,49 @@ class DroopAndRatio(unittest.TestCase):
     def test_known_leak_both_signs(self):
         figs, out, rc = self.run_known(ila=-1e-12, ilb=1e-12)
         self.check_clean(figs, out, rc)
-        self.assertAlmostEqual(figs['droop_a80_mv'], -0.032, delta=0.0005)
-        self.assertAlmostEqual(figs['droop_a130_mv'], 0.032, delta=0.0005)
-        self.assertAlmostEqual(figs['droop_v_per_s'], 0.2, delta=0.003)
+        self.assertAlmostEqual(figs['droop_a80_mv'], -0.006, delta=0.0002)
+        self.assertAlmostEqual(figs['droop_a130_mv'], 0.006, delta=0.0002)
+        self.assertAlmostEqual(figs['droop_v_per_s'], 0.2, delta=0.005)
 
     def test_worst_in_both_orders(self):
         # unequal leaks of opposite sign, each order: the larger magnitude (2 pA: 0.4 V/s) is judged
         for ila, ilb in ((-1e-12, 2e-12), (2e-12, -1e-12), (-2e-12, 1e-12), (1e-12, -2e-12)):
             figs, out, rc = self.run_known(ila=ila, ilb=ilb)
             self.check_clean(figs, out, rc)
-            self.assertAlmostEqual(figs['droop_v_per_s'], 0.4, delta=0.005, msg=(ila, ilb))
+            self.assertAlmostEqual(figs['droop_v_per_s'], 0.4, delta=0.008, msg=(ila, ilb))
 
     def test_known_ratio_and_offset(self):
-        # trip = 0.95 A + 1 mV at both amplitudes: delta 5 %, offset +1 mV, 0.2 of delta
+        # trip = 0.95 A + 1 mV at both amplitudes: delta 5 % (+0.05 read back), offset +1 mV
         figs, out, rc = self.run_known(ktra=0.95, ktrb=0.95, off=0.001)
         self.check_clean(figs, out, rc)
-        self.assertAlmostEqual(figs['delta_pct'], 5.0, delta=0.02)
+        self.assertAlmostEqual(figs['delta_pct'], 5.05, delta=0.02)
         self.assertAlmostEqual(figs['offset_mv'], 1.0, delta=0.02)
-        self.assertAlmostEqual(figs['offset_over_delta'], 0.2, delta=0.005)
+        self.assertAlmostEqual(figs['offset_over_delta'], 1.0 / 5.05, delta=0.005)
+        self.assertAlmostEqual(figs['trip_a80_mv'], 0.95 * 80 + 1 - 0.04, delta=0.01)
+        self.assertAlmostEqual(figs['trip_a130_mv'], 0.95 * 130 + 1 - 0.065, delta=0.01)
 
     def test_factor_two_and_sign(self):
-        # delta 8 % and the offset negative: catches a scaled delta and a dropped sign
-        figs, out, rc = self.run_known(ktra=0.92, ktrb=0.92, off=-0.0015)
+        # delta 6.5 % and the offset negative: catches a scaled delta and a dropped sign
+        figs, out, rc = self.run_known(ktra=0.935, ktrb=0.935, off=-0.0005)
         self.check_clean(figs, out, rc)
-        self.assertAlmostEqual(figs['delta_pct'], 8.0, delta=0.02)
-        self.assertAlmostEqual(figs['offset_mv'], -1.5, delta=0.02)
-        self.assertAlmostEqual(figs['offset_over_delta'], 0.1875, delta=0.005)
+        self.assertAlmostEqual(figs['delta_pct'], 6.55, delta=0.02)
+        self.assertAlmostEqual(figs['offset_mv'], -0.5, delta=0.02)
+        self.assertAlmostEqual(figs['offset_over_delta'], 0.5 / 6.55, delta=0.004)
 
     def test_trip_that_is_not_a_ratio(self):
-        # a constant trip shift of 3 mV at both amplitudes: delta 0, the whole shift is offset;
+        # a constant trip shift of 3 mV at both amplitudes: delta ~0, the whole shift is offset;
         # the fit must not read it as a ratio (a fixed 3 mV at 100 mV would look like 3 %)
         figs, out, rc = self.run_known(ktra=1.0, ktrb=1.0, off=-0.003)
         self.check_clean(figs, out, rc)
-        self.assertAlmostEqual(figs['delta_pct'], 0.0, delta=0.02)
+        self.assertAlmostEqual(figs['delta_pct'], 0.05, delta=0.02)
         self.assertAlmostEqual(figs['offset_mv'], -3.0, delta=0.02)
+
+    def test_delta_not_positive_fails(self):
+        # trips that rise faster than the amplitude: the fit gives delta < 0, and no ratio is judged
+        figs, out, rc = self.run_known(ktra=0.93, ktrb=0.975, off=0.0)
+        self.assertNotEqual(rc, 0, out[-2000:])
+        self.assertIn('delta not positive', out)
+        self.assertNotIn('offset_over_delta', figs)
 
     def test_missing_hold_fails(self):
         # the hold node is not there: no droop may be judged, and no ratio printed
@@ -124,11 +134,25 @@ class DroopAndRatio(unittest.TestCase):
         self.assertNotIn('offset_over_delta', figs)
 
     def test_hit_already_set_fails(self):
-        # HIT high from the start of the ramp (trip below 0.88 A): no trip can be read
+        # HIT high from the start of the ramp (trip below 0.92 A): no trip can be read
         figs, out, rc = self.run_known(ktra=0.95, ktrb=0.5, off=0.0)
         self.assertNotEqual(rc, 0, out[-2000:])
         self.assertIn('already set', out)
         self.assertNotIn('offset_over_delta', figs)
+
+    def test_hit_in_the_first_period_fails(self):
+        # HIT rises 1.25 us into the ramp (0.9225 A), inside the first period after FCLR falls:
+        # only one side's crest may have been compared, so no trip is read
+        figs, out, rc = self.run_known(ktra=0.95, ktrb=0.9225, off=0.0)
+        self.assertNotEqual(rc, 0, out[-2000:])
+        self.assertIn('already set', out)
+        self.assertNotIn('offset_over_delta', figs)
+
+    def test_trip_just_after_the_first_period_is_read(self):
+        # HIT rises 2.5 us into the ramp (0.925 A): read, half a crest step back
+        figs, out, rc = self.run_known(ktra=0.95, ktrb=0.925, off=0.0)
+        self.assertEqual(rc, 0, out[-2000:])
+        self.assertAlmostEqual(figs['trip_a130_mv'], 0.925 * 130 - 0.065, delta=0.01)
 
 
 class HitCount(unittest.TestCase):

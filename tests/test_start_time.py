@@ -10,6 +10,9 @@ import sys
 import tempfile
 import unittest
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "lib", "start_time.py")
 sys.path.insert(0, os.path.dirname(SCRIPT))
@@ -35,18 +38,7 @@ def square(rises, duty=0.3, t_end=None):
     return pts
 
 
-def sample(pts, times):
-    out = []
-    k = 0
-    for t in times:
-        while k + 1 < len(pts) and pts[k + 1][0] <= t:
-            k += 1
-        if k + 1 == len(pts):
-            out.append(pts[-1][1])
-        else:
-            (t0, v0), (t1, v1) = pts[k], pts[k + 1]
-            out.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v1)
-    return out
+sample = waves.sample
 
 
 def write_record(path, rises, release=True, tone_pts=None, extra_lines=()):

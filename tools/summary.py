@@ -1,13 +1,17 @@
 """Write the README's results table from the last `signoff run` (make summary).
 
-    python3 tools/summary.py [signoff/bident_sine.toml] [build/signoff/bident_sine] [README.md]
+    python3 tools/summary.py [signoff/bident_sine.toml] [build/signoff/bident_sine] [README.md] [COMMIT]
 
 For every [[spec]] row of the configuration and its included limits, the figure each corner's
 run printed ("name = number" in run.log, post.log or command.log of
 RUN/spec/BENCH/CORNER/), the limit, and met / missed / no value / no bench. Also each bench's
 wall time per corner, from its run folder's first and last file (runs share the machine's
 cores, so this is not CPU time). The table goes between the README's two marker lines; the
-header names the run (the commit that `make results` stamped, and the date) and says that the figures are from the schematic.
+header names the run (the commit that `make results` stamped, or the one given as a fourth
+argument, and the date). Each row says which netlist its figures come from: the schematic, or the
+schematic with biquad 2 extracted (a bench that holds the filter, whose biquad2 cell has a layout
+key). A row with samples shows the nominal figure and the range over its fixed seeds, and is met
+only if every seed is.
 Exits non-zero if the run folder, its report or a marker is missing.
 """
 import datetime
@@ -19,6 +23,27 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEGIN = "<!-- results: begin (written by tools/summary.py from the last signoff run; do not edit) -->"
 END = "<!-- results: end -->"
+
+
+def markers(config):
+    """The README's marker lines for a configuration: bident_sine's are BEGIN and END, another's
+    carry its name (e.g. "<!-- results biquad: begin ...")."""
+    name = os.path.basename(config).rsplit(".", 1)[0]
+    if name == "bident_sine":
+        return BEGIN, END
+    return (BEGIN.replace("results:", f"results {name}:"), END.replace("results:", f"results {name}:"))
+
+
+def kind_of(config):
+    with open(os.path.join(ROOT, config), "rb") as f:
+        c = tomllib.load(f)
+    if "kind" in c:
+        return c["kind"]
+    for inc in ([c["include"]] if isinstance(c.get("include"), str) else c.get("include", [])):
+        k = kind_of(inc)
+        if k:
+            return k
+    return None
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_{}]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -51,6 +76,30 @@ def figures(folder):
     return out if seen else None
 
 
+def netlist_of(config, bench):
+    """'schematic, biquad 2 extracted' for a bench whose deck or command holds the filter (it
+    includes spice/filter.spice, core.spice or bident_sine.spice), else 'schematic'."""
+    with open(os.path.join(ROOT, config), "rb") as f:
+        c = tomllib.load(f)
+    for inc in ([c["include"]] if isinstance(c.get("include"), str) else c.get("include", [])):
+        got = netlist_of(inc, bench)
+        if got:
+            return got
+    for b in c.get("bench", []):
+        if b["name"] != bench:
+            continue
+        src = b.get("deck") or next((t for t in b.get("command", "").split()
+                                     if t.endswith((".py", ".sp", ".sh"))), "")
+        try:
+            text = open(os.path.join(ROOT, src)).read()
+        except OSError:
+            text = ""
+        # an .include of a level that holds the filter, or a script that names one in quotes
+        holds = re.search(r"""(?im)(^\.include\s+\S*|["'])(filter|core|bident_sine)\.spice""", text)
+        return "schematic, biquad 2 extracted" if holds else "schematic"
+    return None
+
+
 def wall_minutes(folder):
     times = [os.lstat(os.path.join(folder, n)).st_mtime for n in os.listdir(folder)]
     return (max(times) - min(times)) / 60 if times else None
@@ -72,13 +121,18 @@ def main(argv):
     when = datetime.datetime.fromtimestamp(os.path.getmtime(report), datetime.timezone.utc)
     # make results writes the commit (and whether the tree had changes) before the run
     stamp = run.rstrip("/") + ".commit"
-    commit = open(stamp).read().strip() if os.path.exists(stamp) else "unknown (run not made by make results)"
-    lines = [f"From `signoff run {config}` on the schematic (xschem netlists of the leaves, kit "
-             f"models, one nominal sample), at commit {commit}, {when:%Y-%m-%d %H:%M} UTC. "
-             "Nothing here is from an extracted layout or from the model. "
+    commit = (argv[4] if len(argv) > 4 else open(stamp).read().strip() if os.path.exists(stamp)
+              else "unknown (run not made by make results)")
+    what = ("the drawn cell's extracted layout (Magic, capacitance only) and kit models"
+            if kind_of(config) == "analog" else
+            "xschem netlists of the leaves and kit models; biquad 2 of the filter from its extracted "
+            "layout (capacitance only) wherever a bench holds the filter, as the netlist column says")
+    lines = [f"From `signoff run {config}` at commit {commit}, {when:%Y-%m-%d %H:%M} UTC: {what}. "
+             "Nothing here is from the model. A row with samples gives the nominal figure and, in "
+             "brackets, the range over its fixed mismatch seeds. "
              "Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.", "",
-             "| row | limit | " + " | ".join(corners) + " | unit | status |",
-             "|---|---|" + "---|" * len(corners) + "---|---|"]
+             "| row | limit | " + " | ".join(corners) + " | unit | netlist | status |",
+             "|---|---|" + "---|" * len(corners) + "---|---|---|"]
     for r in rows:
         bench, name = r["figure"].split(".", 1)
         lim = " and ".join(s for s in (f">= {r['min']}" if "min" in r else "",
@@ -98,15 +152,34 @@ def main(argv):
                 cells.append("no value")
                 status.append("no value")
                 continue
+            inside = lambda v: ("min" not in r or v >= r["min"]) and ("max" not in r or v <= r["max"])
             v = f[name]
-            ok = ("min" not in r or v >= r["min"]) and ("max" not in r or v <= r["max"])
-            cells.append(fmt(v) if ok else f"**{fmt(v)}**")
+            ok = inside(v)
+            cell = fmt(v) if ok else f"**{fmt(v)}**"
+            n = int(r.get("samples", 0))
+            if n:
+                seeds = []
+                for j in range(1, n + 1):
+                    g = os.path.join(run, "spec", bench, f"{k}_sample_{j}")
+                    fs = figures(g) if os.path.isdir(g) else None
+                    seeds.append(fs.get(name) if fs else None)
+                got = [x for x in seeds if x is not None]
+                bad = sum(1 for x in got if not inside(x))
+                lost = len(seeds) - len(got)
+                rng = f"{fmt(min(got))} .. {fmt(max(got))}" if got else "none"
+                cell += f" [{n} seeds: {rng}" + (f"; {bad} outside" if bad else "") + \
+                    (f"; {lost} no value" if lost else "") + "]"
+                if lost:
+                    status.append("no value")
+                ok = ok and not bad and not lost
+            cells.append(cell)
             status.append("met" if ok else "missed")
         st = "met" if status and all(s == "met" for s in status) else \
             ", ".join(sorted(set(s for s in status if s != "met"))) or "not run"
         if r.get("stretch"):
             st += " (stretch)"
-        lines.append(f"| {r['name']} | {lim} | " + " | ".join(cells) + f" | {r.get('unit', '')} | {st} |")
+        where = ("extracted layout" if kind_of(config) == "analog" else netlist_of(config, bench)) or ""
+        lines.append(f"| {r['name']} | {lim} | " + " | ".join(cells) + f" | {r.get('unit', '')} | {where} | {st} |")
     lines += ["", "Missed figures are in bold. Wall time of each bench's run (minutes, the runs sharing "
               "8 cores, so longer than the CPU time of a run alone):", "",
               "| bench | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
@@ -123,13 +196,14 @@ def main(argv):
         lines.append(f"| {b} | " + " | ".join(cells) + " |")
     with open(readme) as f:
         text = f.read()
-    if BEGIN not in text or END not in text:
-        print(f"summary: {readme} has no results markers", file=sys.stderr)
+    begin, end = markers(config)
+    if begin not in text or end not in text:
+        print(f"summary: {readme} has no results markers for {config}", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
     with open(readme, "w") as f:
-        f.write(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+        f.write(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
     print(f"summary: {len(rows)} rows written to {os.path.relpath(readme, ROOT)}")
     return 0
 

@@ -10,7 +10,7 @@ so that its sources stay >= 0.25 V above VSS at the trough (tails saturated), an
 P1/P2 sit 0.3 V below VDD so that the pair keeps VDS >= 0.2 V at the crest (design review R13).
 Its tails run from a local diode (VBP unit into W/L = 8/2) at half the overdrive of the VBN unit;
 that diode's gate line VBT is brought out for the tails of the filter's other OTAs.
-Current: 3 I_B + 2 I_C + I_X = 20.6 uA at I_C = 2.22 uA.} -40 -760 0 0 0.3 0.3 {}
+Current: 4 I_B + 2 I_C + I_X = 25.6 uA at I_C = 2.22 uA (the input tails have their own diode).} -40 -760 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=INP}
@@ -33,27 +33,27 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=VBT}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l8 lab=VSS}
 T {Tail diode, W/L = 8/2: four times the bias unit at the same current, so the tails run at half the overdrive (VDS(sat) ~ 0.1 V): they stay saturated at the triangle trough (design review R13). Its gate line VBT is a port: the tails of the filter's other eleven OTAs mirror it} 40 196 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M1 W=16 L=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M1 W=24 L=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l9 lab=D1}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l11 lab=S1}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l12 lab=VSS}
-T {Input pair, W/L = 16/0.5 lvt: near weak inversion at I_B = 5 uA (2/gm ~ 14 kohm beside R_S); VGS ~ 0.45 V keeps the tails saturated at the triangle trough (ota_in, at W/L = 8/1 the tail margin read -1.5 mV); same gate area as 8/1 for the input capacitance} 40 356 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=M2 W=16 L=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+T {Input pair, W/L = 24/0.5 lvt: near weak inversion at I_B = 5 uA (2/gm ~ 12 kohm beside R_S); VGS ~ 0.43 V keeps the tails saturated at the triangle trough (at 16/0.5 with the tails on VBT the margin read -16 mV at ss_cold once the triangle's height stopped following VDD); input ~25 fF a side on the oscillator's 2 pF} 40 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=M2 W=24 L=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l13 lab=D2}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=INN}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l15 lab=S2}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l16 lab=VSS}
 T {Input pair, matched to M1 (separate instance)} 40 516 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MT1 W=8 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MT1 W=32 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l17 lab=S1}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=VBT}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=VBTI}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l20 lab=VSS}
-T {W/L = 8/2 on VBT (the 8/2 diode in ota_in at 5 uA): I_B = 5 uA into side 1 at half the overdrive of the 2/2 bias unit, VDS(sat) ~ 0.1 V; one tail a side, so R_S alone carries the signal} 40 676 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MT2 W=8 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+T {W/L = 32/2 on VBTI (its own 32/2 diode at 5 uA): I_B = 5 uA into side 1 at VDS(sat) ~ 0.06 V, so the tail stays saturated at the triangle trough, whose height no longer follows VDD (VL ~ 0.63 V at ss_cold: on the shared 8/2 line the margin read -16 mV); one tail a side, so R_S alone carries the signal} 40 676 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MT2 W=32 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l21 lab=S2}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l22 lab=VBT}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l22 lab=VBTI}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l24 lab=VSS}
 T {I_B = 5 uA into side 2, matched to T1} 40 836 0 0 0.2 0.2 {}
@@ -159,3 +159,15 @@ C {devices/capa.sym} 1000 960 0 0 {name=CWVC value=5f}
 C {devices/lab_pin.sym} 1000 930 0 1 {name=l87 lab=VC}
 C {devices/lab_pin.sym} 1000 990 0 1 {name=l88 lab=VSS}
 T {wire load estimate, 5 fF} 1040 996 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MPBI W=8 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l102 lab=VBP}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l103 lab=VBTI}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l104 lab=VDD}
+T {W/L = 8/2 lvt: a second bias PMOS unit, I_B = 5 uA into the input tails' own diode} 1640 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 160 0 0 {name=MNBI W=32 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 130 0 1 {name=l105 lab=VBTI}
+C {devices/lab_pin.sym} 1580 160 0 0 {name=l106 lab=VBTI}
+C {devices/lab_pin.sym} 1620 190 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1620 160 0 1 {name=l108 lab=VSS}
+T {Input tails' diode, W/L = 32/2 at 5 uA: the tails T1/T2 copy it 1:1 at a lower overdrive than the shared VBT line gives} 1640 196 0 0 0.2 0.2 {}

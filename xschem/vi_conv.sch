@@ -6,7 +6,7 @@ S {}
 E {}
 T {vi_conv: the current-division V-I converter of the oscillator (eq. 1).
 Two feedback amplifiers force VH on node T and VL on node B (their sense inputs TFB, BFB are ports, tied to
-T and B in spice/osc.spice, so that vi_loop can break each loop at a gate): I_R1 = (VH - VL)/R1 = 0.2 VDD / 100 kohm = 3.6 uA.
+T and B in spice/osc.spice, so that vi_loop can break each loop at a gate): I_R1 = (VH - VL)/R1 = 0.36 V / 100 kohm = 3.6 uA (typical).
 A weak-inversion translinear loop divides it: V_GS(MTUN) + V_GS(MR1C) = V_GS(MIB) + V_GS(MOUT), sources of
 MTUN/MIB on node r and of MOUT/MR1C on node s, so the body effect cancels:
 I_out = (I_R1/2) I_TUN / (I_B/2) = (dV/R1)(I_TUN/I_B): 72 nA at 0.1 uA .. 3.6 uA at 5 uA.
@@ -83,14 +83,16 @@ T {R1 = 100 kohm: W/L = 1/307 um, ~307 squares at ~320 ohm/sq (eq. 1); high_po l
 C {devices/lab_pin.sym} 600 -230 0 1 {name=l27 lab=T}
 C {devices/lab_pin.sym} 600 -170 0 1 {name=l28 lab=B}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPFB W=16 L=0.5 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L = 16/0.5 lvt, bulk = source (VSG ~ 0.45 V, so g2 stays >= 0.25 V): follower that sinks I_R1 from node b; a low-impedance node b
-makes loop 1 see R1 (a resistive load), and loop 2 a follower} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MNFB W=2 L=2 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L = 2/2 lvt: common-source sink of I_R1 from node B (second stage of amplifier 2, Miller-compensated by CC2), VGS 0.57 .. 0.67 V
+at 3.6 uA (ff_hot .. ss_cold), so g2 sits mid-rail; the former pfet follower needed B >= VSG + g2 and railed g2 at ss_cold
+(VL 0.61 V, VSG 0.63 V: D3, docs/notes/osc-vi-headroom.md). Through CC2 node B stays low-impedance above loop 2's crossover,
+so loop 1 still sees R1} 640 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l30 lab=B}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l31 lab=g2}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l32 lab=VSS}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l33 lab=B}
-T {--- amplifier 2: holds node b at VL (pfet pair, input at 0.65 .. 0.79 V) ---} 0 160 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l33 lab=VSS}
+T {--- amplifier 2: holds node b at VL (pfet pair, input at 0.61 .. 0.85 V; second stage MNFB, Miller CC2) ---} 0 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 300 0 0 {name=MA2T W=2 L=2 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L = 2/2 lvt on VBP (unit 8/2 = 5 uA): ~1.2 uA tail} 140 260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 270 0 1 {name=l34 lab=VDD}
@@ -98,15 +100,15 @@ C {devices/lab_pin.sym} 80 300 0 0 {name=l35 lab=VBP}
 C {devices/lab_pin.sym} 120 330 0 1 {name=l36 lab=a2t}
 C {devices/lab_pin.sym} 120 300 0 1 {name=l37 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=MA2P W=2 L=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L = 2/1 lvt: input at VL (diode side); bulk at the tail} 40 500 0 0 0.2 0.2 {}
+T {W/L = 2/1 lvt: input BFB, node B's sense (diode side: B up lowers the mirror current, g2 rises, MNFB sinks more); bulk at the tail} 40 500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l38 lab=a2t}
-C {devices/lab_pin.sym} -20 460 0 0 {name=l39 lab=VL}
+C {devices/lab_pin.sym} -20 460 0 0 {name=l39 lab=BFB}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l40 lab=a2d}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l41 lab=a2t}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 460 0 0 {name=MA2N W=2 L=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L = 2/1 lvt: input BFB, node B's sense (output side: B up pulls g2 down, the follower sinks more), matched to MA2P} 240 500 0 0 0.2 0.2 {}
+T {W/L = 2/1 lvt: input at VL (output side), matched to MA2P} 240 500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l42 lab=a2t}
-C {devices/lab_pin.sym} 180 460 0 0 {name=l43 lab=BFB}
+C {devices/lab_pin.sym} 180 460 0 0 {name=l43 lab=VL}
 C {devices/lab_pin.sym} 220 490 0 1 {name=l44 lab=g2}
 C {devices/lab_pin.sym} 220 460 0 1 {name=l45 lab=a2t}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MA2LD W=2 L=2 model=nfet_01v8_lvt spiceprefix=X}
@@ -116,15 +118,15 @@ C {devices/lab_pin.sym} -20 640 0 0 {name=l47 lab=a2d}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l48 lab=VSS}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l49 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 640 0 0 {name=MA2LO W=2 L=2 model=nfet_01v8_lvt spiceprefix=X}
-T {W/L = 2/2 lvt: mirror output, node g2 drives the follower MPFB} 240 680 0 0 0.2 0.2 {}
+T {W/L = 2/2 lvt: mirror output, node g2 drives MNFB's gate} 240 680 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 610 0 1 {name=l50 lab=g2}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l51 lab=a2d}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 220 640 0 1 {name=l53 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 640 0 0 {name=CC2 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {22 x 22 um MIM, ~1 pF: dominant pole of loop 2 at g2 (row vi_pm >= 55 deg)} 440 640 0 0 0.2 0.2 {}
+T {22 x 22 um MIM, ~1 pF, from g2 to B: Miller capacitor of the two-stage loop 2 (crossover ~1.2 MHz, 80 deg; row vi_pm >= 55 deg)} 440 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 610 0 1 {name=l54 lab=g2}
-C {devices/lab_pin.sym} 400 670 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 400 670 0 1 {name=l55 lab=B}
 T {--- translinear divider (current division) ---} 1000 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -360 0 0 {name=MPR1C W=2 L=4 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L = 2/4 lvt: a third unit of MPR1A/B, I_R1/2 = 1.8 uA into node d3} 1040 -400 0 0 0.2 0.2 {}
@@ -203,23 +205,24 @@ C {devices/lab_pin.sym} 1220 370 0 1 {name=l98 lab=VDD}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l99 lab=dout}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l100 lab=ISRC}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l101 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 400 0 0 {name=MSF W=7.55 L=8 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L = 7.55/8 lvt: ~0.94 I_out into the sink diode. At tt the sink/source ratio before trim moves from 0.98 (0.1 uA,
-weak inversion: DIBL lifts the copies at large VDS by 1.5 .. 3 %) to 0.95 (5 uA); 7.55 puts 1 MHz (2 uA) on the trim's middle (5 %),
-so a 3 % sink error there stays inside the +-5 % range; at 0.1 uA the trim runs near its low end}} 1440 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 400 0 0 {name=MSF W=7.39 L=8 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L = 7.39/8 lvt: ~0.92 I_out into the sink diode. With MSDC/MSKC holding MSD and MSK at one VDS the
+sink's own shortfall before trim is one figure at every corner (~7 % at 2 uA); with osc_hold's 3 % it needs
+~10 %, near the middle of osc_cm's range (ITP/2 + ITI/2), so mismatch of either sign stays inside it
+(docs/notes/osc-cm-ff-hot-floor.md)} 1440 360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l102 lab=VDD}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l103 lab=dout}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l104 lab=ITRIM}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l105 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MSD W=4 L=8 model=nfet_01v8 spiceprefix=X}
-T {W/L = 4/8: sink diode (node ITRIM); L = 8 for matching with MSK (low DIBL)} 1440 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 570 0 1 {name=l106 lab=ITRIM}
+T {W/L = 4/8: sink diode (gate ITRIM, drain sd1 under MSDC); L = 8 for matching with MSK (low DIBL)} 1440 640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l106 lab=sd1}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l107 lab=ITRIM}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l109 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MSK W=4 L=8 model=nfet_01v8 spiceprefix=X}
-T {W/L = 4/8: -I_chg sink to the steering switches} 1240 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l110 lab=ISNK}
+T {W/L = 4/8: -I_chg sink to the steering switches (drain sk1 under MSKC)} 1240 640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l110 lab=sk1}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l111 lab=ITRIM}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l112 lab=VSS}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l113 lab=VSS}
@@ -235,9 +238,10 @@ C {devices/lab_pin.sym} 1620 370 0 1 {name=l142 lab=ITI}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l143 lab=ITRIM}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l144 lab=itpm}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l145 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MTLI W=0.42 L=10.5 model=nfet_01v8 spiceprefix=X}
-T {W/L = 0.42/10.5: ~0.07 I_chg, tail of osc_cm's proportional pair (ITP); with ITI the trim spans 0 .. 0.1 I_chg (+-5 %):
-the proportional path holds +-3.5 % within ~10 mV of CM error, the integral path removes +-1.5 % of static error} 1840 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MTLI W=1 L=10 model=nfet_01v8 spiceprefix=X}
+T {W/L = 1/10: ~0.17 I_chg, tail of osc_cm's proportional pair (ITP); with ITI the trim spans 0 .. ~0.2 I_chg:
+room for the sink's own error (~7 %), osc_hold's 3 % and 3 sigma of mismatch (sigma ~1.7 % of I_chg) on both
+sides. Was 0.42/10.5 (0.07 I_chg); osc_cm's preamp gain fell in proportion, so the loop gain is as it was} 1840 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l126 lab=ITP}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l127 lab=ITRIM}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l128 lab=VSS}
@@ -269,3 +273,18 @@ C {devices/lab_pin.sym} 2320 370 0 1 {name=l148 lab=ITC}
 C {devices/lab_pin.sym} 2280 400 0 0 {name=l149 lab=ITRIM}
 C {devices/lab_pin.sym} 2320 430 0 1 {name=l146 lab=itc3}
 C {devices/lab_pin.sym} 2320 400 0 1 {name=l147 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=MSDC W=8 L=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L = 8/1 lvt, gate at ITRIM: holds MSD's drain at sd1 = VGS(MSD) - VGS(MSDC), 0.13 .. 0.2 V, the same
+VDS as MSK's under MSKC, so the sink copy no longer follows the ramp's level (DIBL) or the corner
+(docs/notes/osc-cm-ff-hot-floor.md). lvt: the lower VGS leaves MSD saturated in weak inversion} 1440 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=l300 lab=ITRIM}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l301 lab=ITRIM}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l302 lab=sd1}
+C {devices/lab_pin.sym} 1420 800 0 1 {name=l303 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MSKC W=8 L=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L = 8/1 lvt, gate at ITRIM: matched to MSDC; MSK's VDS = sk1 = sd1 whatever ISNK does.
+Headroom: ISNK's lowest (ramp bottom, ss_cold) ~0.55 V against sk1 + VDSAT ~0.3 V} 1240 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l304 lab=ISNK}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l305 lab=ITRIM}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l306 lab=sk1}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l307 lab=VSS}

@@ -20,6 +20,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import record  # noqa: E402
+
 FILE_NAME = "osc_start.txt"
 TOLERANCE = 0.05   # a period within 5 % of the steady one
 N_QUALIFY = 3      # the third such edge
@@ -33,28 +36,7 @@ class MeasureError(Exception):
 
 def read_record(path):
     """Return {column name: list of floats} from a wrdata file with a header line."""
-    if not os.path.isfile(path):
-        raise MeasureError("no file %s" % path)
-    with open(path) as f:
-        lines = [ln for ln in f.read().splitlines() if ln.strip()]
-    if len(lines) < 3:
-        raise MeasureError("%s holds fewer than two data rows" % path)
-    names = lines[0].split()
-    if len(names) < 2:
-        raise MeasureError("%s: header line has fewer than two names" % path)
-    cols = {n: [] for n in names}
-    for k, ln in enumerate(lines[1:], start=2):
-        fields = ln.split()
-        if len(fields) != len(names):
-            raise MeasureError("%s line %d: %d fields, header has %d" % (path, k, len(fields), len(names)))
-        try:
-            vals = [float(x) for x in fields]
-        except ValueError:
-            raise MeasureError("%s line %d: not a number: %r" % (path, k, ln))
-        if not all(math.isfinite(v) for v in vals):
-            raise MeasureError("%s line %d: not finite: %r" % (path, k, ln))
-        for n, v in zip(names, vals):
-            cols[n].append(v)
+    names, cols = record.read_table(path, MeasureError)
     t = cols[names[0]]
     if any(b < a for a, b in zip(t, t[1:])):
         raise MeasureError("%s: time column is not increasing" % path)
@@ -69,13 +51,8 @@ def column(cols, name):
 
 
 def rising_edges(t, v, level):
-    """Times where v crosses level upwards, linearly interpolated."""
-    out = []
-    for k in range(1, len(t)):
-        if v[k - 1] < level <= v[k]:
-            frac = (level - v[k - 1]) / (v[k] - v[k - 1])
-            out.append(t[k - 1] + frac * (t[k] - t[k - 1]))
-    return out
+    """Times where v crosses level upwards, linearly interpolated (record.rising_crossings)."""
+    return record.rising_crossings(t, v, level)
 
 
 def start_time(t, tone, rst_n, vdd):

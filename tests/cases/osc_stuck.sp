@@ -23,7 +23,7 @@ xcnl  vdd 0 vl vcn iref cnl cmp
 * the stuck latch: reset inputs held low (cph and cnl are left unconnected)
 xscc  vdd 0 0 cpl cnh 0 rst_n q qb tone scc
 xcap  vdd 0 isrc isnk q qb rst_n 0 vh vl vcp vcn capbank
-xcm   vdd 0 vcp vcn vcm iref vbp itrim itp iti itc rst_n osc_cm
+xcm   vdd 0 vcp vcn vh vl iref vbp itrim itp iti itc rst_n osc_cm
 
 xdac itun_cp itun_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtl tone 0 0 vdd vdd tone_l sky130_fd_sc_hd__inv_1

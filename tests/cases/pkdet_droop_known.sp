@@ -1,22 +1,25 @@
 pkdet_droop measure case: a hold capacitor with a known leak and a HIT at a known amplitude
 * tests/test_pkdet.py inserts benches/pkdet_droop.sp's measure blocks: 'hold droop and trip' at
 * the first marker (inside the loop over the two amplitudes, as in the bench) and 'worst droop
-* and ratio' at the second. In place of pkdet: a 5 pF hold capacitor fed by a constant current
-* (1 pA on 5 pF = 0.2 V/s; positive raises HOLD), and a HIT that rises when the amplitude passes
-* ktr x A + off on the bench's own ramp. Known answers: droop = il x 160 us / 5 pF per amplitude;
-* delta_pct = 100 (1 - ktr); offset_mv = 1000 off; offset_over_delta = |offset_mv| / delta_pct.
+* and ratio' at the second. The timing is the bench's: update ends at 14.5 us, the hold window
+* is 15.5 .. 45.5 us, the ramp starts at 46.5 us (0.92 A rising to 0.98 A over 30 us).
+* In place of pkdet: a 5 pF hold capacitor fed by a constant current (1 pA on 5 pF = 0.2 V/s;
+* positive raises HOLD), and a HIT that rises when the amplitude passes ktr x A + off on the
+* bench's own ramp. Known answers: droop = il x 30 us / 5 pF per amplitude (1 pA: 0.006 mV);
+* the trip is read half a crest step back, 0.25 x 0.06 A x 1 us / 30 us = 0.0005 A under the
+* crossing, so delta_pct = 100 (1 - ktr) + 0.05; offset_mv = 1000 off;
+* offset_over_delta = |offset_mv| / delta_pct.
 .param vdd=1.8
 .param a0=0.08
 .param il=1e-12
 .param ktr=0.95
 .param off=0.001
 .param tper = 1u
-.param t1 = 12u
-.param th = {t1 + 8*tper + 2u}
-.param tr = {th + 160u + 2u}
-.param tramp = {60*tper}
+.param tu1 = {6.5u + 8*tper}
+.param tr = {tu1 + 32*tper}
+.param tramp = {30*tper}
 
-Bamp amp 0 V = {a0} * (1 - 0.12 * u(time - {tr}) * max(0, 1 - (time - {tr})/{tramp}))
+Bamp amp 0 V = {a0} * (u({tr} - time) + u(time - {tr}) * (0.92 + 0.06 * min(1, (time - {tr})/{tramp})))
 xdut amp hit det
 .subckt det amp hit
 Ch hold 0 5p
@@ -49,6 +52,17 @@ let trip[1] = -1
 let dv = vector(2)
 let dv[0] = -1
 let dv[1] = -1
+* the bench's timing
+let tp = 1e-6
+let tstep = 2.5e-9
+let kr0 = 0.92
+let kr1 = 0.98
+let tu1v = 6.5e-6 + 8*tp
+let tav = tu1v + 1*tp
+let tbv = tav + 30*tp
+let trv = tu1v + 32*tp
+let trampv = 30*tp
+let tstop = trv + trampv + 1e-6
 set anames = ( "a80" "a130" )
 let i = 0
 foreach an $anames
@@ -59,11 +73,6 @@ foreach an $anames
   alterparam il = $&ilx
   alterparam ktr = $&kx
   reset
-  let tp = 1e-6
-  let tstep = 2.5e-9
-  let thv = 12e-6 + 8*tp + 2e-6
-  let trv = thv + 160e-6 + 2e-6
-  let tstop = trv + 60*tp + 2e-6
   tran $&tstep $&tstop uic
 * @MEASURE@
   destroy all

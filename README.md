@@ -108,24 +108,54 @@ with KLU and START at 20 us, instead of 84 us at 2 ns with START at 26 us, after
 its time-out (docs/notes/ci-whole-time-out.md); main_tt read -52.60 dBc with the former deck
 (signoff run at 7f88ac0). Design review findings and what shows each: `docs/review.md`.
 
+## Layout
+
+![Biquad 2 drawn in Magic: four OTAs and two CMFB cells in a row, the MIM array of C1, C2 and the
+CAPSEL banks below](docs/plots/biquad_layout.png)
+
+Biquad 2 of the filter is drawn by `layout/biquad.tcl` (`make layout`: Magic in batch, the kit's
+device generators, explicit wires) as the cell `biquad2`: the input and translinear pairs split
+A B B A, C1, C2 and both banks of both sides from one 12.6 um MIM unit in a common-centroid array
+(C1/C2 = 2 exactly), dummies around the array, every port labelled on metal. Its own sign-off,
+`signoff run signoff/biquad.toml` (kind analog), checks DRC (the kit's KLayout deck and Magic),
+LVS (Magic and netgen) against the hand-written `spice/biquad2.spice`, extracts capacitance only
+and runs `benches/biquad_cmfb.sp` on the extracted cell (row biquad_cmfb_pm). In
+`signoff/bident_sine.toml` biquad2 is a leaf with its layout key: every bench that holds the filter
+simulates biquad 2 extracted, biquads 1 and 3 from their schematics. The PNG is made by
+`layout/plot.py` from the GDS that `make layout` writes. Design notes: `docs/notes/layout-*.md`.
+
+<!-- results biquad: begin (written by tools/summary.py from the last signoff run; do not edit) -->
+<!-- results biquad: end -->
+
+## CPU per bench
+
+<!-- cpu: begin (written by tools/cpu.py; do not edit) -->
+<!-- cpu: end -->
+
 ## Use
 
     make sim     # the whole generator at typical: build/sim/whole.png (sine and spectrum)
     make test    # what CI runs (.ci/run): measurement tests, logic benches, signoff run
 
 `make netlist` netlists the xschem leaves into build/xschem/; `make bench B=osc_span C=tt` runs
-one bench at one corner while designing.
+one bench at one corner while designing. Outside CI: `make crossings` (the short benches and
+chain_1m at the crossings of crossings/crossings.toml, into docs/crossings.md), `make mc` (chain_1m
+and chain_200k over 10 fixed mismatch seeds, into docs/mc.md), `make cpu` (the table above).
 
 The project needs these tools on PATH: `signoff` (the sign-off: `signoff run
 signoff/bident_sine.toml` judges every row of the specification; its last line SIGNOFF PASS alone
 means signed off, and SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`), ngspice 45 (with XSPICE d_cosim and Icarus's ivlng), xschem, Icarus
 Verilog, Yosys, and the SKY130A kit under `$PDK_ROOT`. Python 3 with numpy runs the
-measurements.
+measurements and matplotlib draws the plots; `make deps` (run by `make sim` and by CI) installs
+them where they are missing.
 
 ## Layout of the project
 
-`xschem/` leaf cells · `spice/` levels above · `rtl/` cal_ctrl · `benches/` decks and command
-benches (`benches/lib/` the measurements) · `signoff/` configuration, locked limits copy,
-pending list · `tests/` measurement tests, `tests/cases/`, `tests/fixtures/`, `tests/faults/` ·
-`docs/` design review table, design notes, plots · `Makefile` · `.ci/run`.
+`xschem/` leaf cells · `spice/` levels above, and biquad2's schematic · `layout/` the Magic script of
+biquad 2 and its plot · `rtl/` cal_ctrl · `benches/` decks and command benches (`benches/lib/` the
+measurements) · `signoff/` configurations (bident_sine, biquad), locked limits copies, pending list ·
+`crossings/` the crossings' configuration (outside CI) · `tools/` the record and table writers
+(summary, crossings, mc, cpu, plots) · `tests/` measurement tests, `tests/cases/`, `tests/fixtures/`,
+`tests/faults/` · `docs/` design review table, crossings and mismatch records, design notes, plots ·
+`Makefile` · `.ci/run`.

@@ -33,3 +33,23 @@ per row and corner.
 | S1 | in pass 1, HIT compared the crest with a held value that follows the same crest, so HIT measured the detector's lag, not the step between codes | the detector compares with its hold frozen and updates it afterwards (UPD, `xschem/pkdet.sch`, `rtl/cal_ctrl.sv`); `pkdet_step` applies known amplitude steps (+2.4 %, 0, -2.4 % and the hold-down case) at 100 kHz and 1 MHz and counts wrong HIT decisions (row pkdet_hit, max 0) | fixed: run B hit_errors 0 at tt, ss_cold and ff_hot; the bench now fails on a missing or undecided HIT (tests/test_pkdet.py) |
 | S2 | the leakage limit was set at 1 MHz; a code step lasts 160 us at 100 kHz | the limit set for the 160 us step: `pkdet_droop` holds 160 us and prints droop_v_per_s (row pkdet_droop, max 0.3 V/s); model_search at 100 kHz and 1 MHz with droop measured at each | detector part met: run B 0.287 V/s at ff_hot, only downward drift seen; model_search not built (pending: model_search) |
 | S3 | a START strobe shorter than a CLK period could be lost while DONE showed the old result | `rtl/cal_ctrl.sv` catches START's rising edge in a flop clocked by START, which forces DONE low at once and holds the request until the state machine takes it; tb_cal_ctrl gives a 200 ns strobe between CLK edges | fixed: make rtl-test, DONE low 20 ns after the edge, the search starts and completes (failures = 0) |
+
+## Review of the first cut (D1 .. D10)
+
+Figures below are from the schematic, except where a row names the extracted biquad 2, and from
+the runs named in each line; "CI" is `.ci/run` on a clean clone at the commit named in
+`signoff/pending`'s header (its `signoff run`), "tree of 2026-12-23" a `signoff sim` run of the
+working tree while the change was made.
+
+| id | finding | shown by | result |
+|---|---|---|---|
+| D1 | the oscillator's periods irregular beside its neighbours | `osc_reg` (bias, osc, dac6 and pkdet on the real lines; code 27 -> 0 -> 63 through the kit buffers with CLR and UPD toggling; 2 uA and 0.4 uA; `benches/lib/periods.py`), row osc_irregular (periods more than 5 % off the mean over at least 40, max 0) | cause 1 found and fixed: the detector's CLR dumped its hold capacitor into the shared VCM ladder, which also made VH and VL (-0.22 .. -0.26 V for ~2 us at ff_hot): the oscillator has its own threshold string (docs/notes/osc-shared-ladder.md) and the detector clears into a local follower (docs/notes/pkdet-ratio-by-capacitance.md). Cause 2, runt bursts whose count follows the time step (the SR latch landed on its metastable root in one accepted step), is the simulator's, mitigated by chgtol = 1e-16 and finer steps, not removed (docs/notes/osc-latch-timestep.md). @D1@ |
+| D2 | the amplitude window spent by the supply | the triangle's height 2 I_B R_U from the oscillator's own string (no longer 0.2 VDD); amp_1m at every corner; amp over seeds in `make mc` | @D2@ |
+| D3 | a phase margin taken on a railed amplifier | `vi_loop` prints vi_a1_rail_mv and vi_a2_rail_mv and no margin when either is negative (rows vi_a1_rail, vi_a2_rail); vi_conv's second amplifier now a common-source stage (docs/notes/osc-vi-headroom.md) | @D3@ |
+| D4 | the detector's decision not a ratio; mismatch swamps it | pkdet redesigned: the hold stored through the comparison's own path, delta a MIM ratio (docs/notes/pkdet-ratio-by-capacitance.md); row pkdet_offset with samples = 20 (every corner) | @D4@ |
+| D5 | the oscillator's common-mode trim runs out at -40 C | `osc_hold` (row osc_hold_drift), which also prints the trim's position in its range; `osc_cm` (row osc_cm_pm) | @D5@ |
+| D6 | CI's cost | trims on bias and oscillator alone and the AC sweeps in one ngspice run without the kit buffers (`benches/chain.py`: chain_1m at tt 115 .. 135 s of CPU against 210 s before, tree of 2026-12-23); faults aimed at short benches (cmfb_line_cap_typo on cmfb; the layout's on LVS); mismatch on short benches (ota_lin, filter_ac, pkdet_droop, osc_hold); the README's CPU table (`make cpu`) | @D6@ |
+| D7 | `make sim` fails on a fresh machine | `make deps` (tools/deps.sh: numpy, matplotlib, pip then Debian's package) run by `make sim` and `.ci/run` | @D7@ |
+| D8 | margins that one more condition would cross | `make crossings` (crossings/crossings.toml: five crossings; docs/crossings.md); ota_in's tails on their own 32/2 line and a 24/0.5 pair (docs/notes/filter-ota-in-tail-margin.md) | @D8@ |
+| D9 | mismatch brings back the even harmonics | `ota_lin` prints hd2_dbc; row ota_hd2 (<= -60 dBc over 10 seeds): the OTA's translinear loop P1-P4 makes it (docs/notes/filter-ota-hd2-mismatch.md, four attempts); `make mc` records the chain's HD2 | @D9@ |
+| D10 | mismatch moves f0 against f_osc | row filter_track with samples = 10 (the filter's side); `make mc` (reference code over seeds) | @D10@ |

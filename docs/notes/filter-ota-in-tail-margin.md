@@ -17,3 +17,19 @@
 - **Runs:** `signoff sim build/dev/filter.toml ota_in_tri --corner tt|ff_hot`, `ota_lin --corner
   tt|ss_cold|ff_hot`; the PWL variant is a scratch copy of ota_in_tri (oscillator replaced by
   0.4 .. 0.6 VDD ramps at 1 MHz behind 100 kohm and 2 pF).
+
+## Again at ss_cold, once the triangle's height stopped following VDD
+
+**What failed.** With the oscillator's thresholds made as V_A +- I_B R_U (the height no longer
+0.2 VDD, design review D2), the trough VL at ss_cold fell from 0.648 V to about 0.63 V and
+ota_in_tri read tail_margin_mv -16.4 at ss_cold (`signoff sim ... ota_in_tri --corner ss_cold`,
+schematic, tree of 2026-12-23).
+
+**Fix.** The input tails get their own line: a second 5 uA PMOS unit into a 32/2 diode (VBTI),
+the tails 32/2 on it (VDS(sat) ~ 0.06 V), and the input pair 24/0.5 instead of 16/0.5 (VGS about
+20 mV lower). The shared VBT line for the other eleven OTAs is unchanged. Cost 5 uA, and the
+oscillator sees ~25 fF a side instead of ~17 (ota_in_tri cin_ff).
+
+**Runs** (ota_in_tri, schematic, same tree): pair 40/0.5 alone 5.7 mV at ss_cold; tails 16/2 on
+their own diode alone 0.1 mV; tails 32/2 and pair 24/0.5: tail_margin_mv 22.3 / 173.2 / 325.9
+(ss_cold / tt / ff_hot) and 42.0 at the crossing x_ss_cold_lv; pair margin 381 mV or more.

@@ -61,3 +61,40 @@ rises past 5 us and the 5 uA tone falls to ~1.77 MHz, so 13 rises no longer fit 
 Not yet measured which causes it; the likely ones are the trim's state at release with the stronger
 MSF (start) and a swing no longer shortened by a high common mode (f_high). Next: osc_start at
 ss_cold with the common mode and ctl - fr saved from release, MSF 7.8 against 7.55.
+
+**After D3 (vi_conv's amplifier 2 no longer railed, osc-vi-headroom.md).** At ss_cold the ramp
+current was 14 % low while node B sat above VL; with B at VL, osc_hold reads (schematic, `signoff sim
+signoff/bident_sine.toml osc_hold --corner C --out build/h_osc2/osc_hold_C`, uncommitted tree at
+2026-12-23, step 2 ns, chgtol 1e-16 C) drift_pct tt 0.93, ss_cold 0.57, ff_hot 0.69 (row met at the
+three corners; earlier runs of the same circuit without the trim probes: 0.65 / 0.90 / 0.57, so the
+figure moves ~0.3 % with the solver's path). osc_hold now also prints where osc_cm's trim sits at
+200 us with the sink 3 % low, in % of the source current, against the top of its range (ITP + ITI):
+
+| corner | trim_pct | trim_top_pct | room |
+|---|---|---|---|
+| tt | 7.81 | 9.70 | 1.9 |
+| ss_cold | 8.41 | 8.36 | none: at the top |
+| ff_hot | 7.43 | 11.20 | 3.8 |
+
+So the trim needs ~4.4 .. 5.4 % for the sink's own error and 3 % for the bench's, and the range's top
+falls with the corner (the tails are narrow 0.42 um devices mirrored from the 4/8 sink diode). At
+ss_cold the loop holds the 3 % error at the very end of its range: the row is met there, but with no
+room for mismatch. Next step (not run with the new vi_conv): the VDS-matched sink pair above with MSF
+raised, which centres the trim at every I_TUN, or a wider ITI tail that lifts the top at ss_cold.
+
+**Mismatch (D5), not met.** `signoff sim -j 1 signoff/bident_sine.toml osc_hold --corner tt --samples 10
+--out build/h_osc2/osc_hold_tt_s10` (schematic, uncommitted tree at 2026-12-23; 1411 s of CPU for the
+11 runs): nominal drift 0.93 %; the samples 1.93, -100 (sample 2), -0.06, 0.97, 0.81, 0.10, 0.81,
+0.77, 1.21, 0.77 %. Sample 2's oscillator stops before 200 us (amplitude 0.2 uV at 200 us, 223 mV
+at 10 us): its trim needs 10.0 % against a top of 9.53 %, the common mode walks into a threshold.
+Sample 1 holds at 1.93 % with its trim on the top (10.34 against 9.73). trim_pct over the samples
+5.08 .. 10.34 % (sigma 1.74 %), the top 9.53 .. 9.94 % (sigma 0.13 %).
+Range the trim needs at tt: the sink's own error ~4.8 % of I_chg (7.8 % less the bench's 3 %), the
+bench's +-3 %, and +-3 sigma of mismatch, +-5.2 %: about -3.4 .. +13 % of I_chg, where it has
+0 .. 9.7 % (ss_cold: 0 .. 8.4 %; ff_hot 0 .. 11.2 %). Both ends are short: the top by ~3.3 %, and at
+0.1 uA and ff_hot the floor already (osc-cm-ff-hot-floor.md). A range centred on the sink's error
+needs the level dependence removed first (the VDS-matched pair) and then the tails (ITP, ITI) about
+1.7 x wider, with osc_cm's loop re-measured; not done.
+
+**D5, later.** The VDS-matched pair is in the tree with a wider proportional range (ITP ~17 % of
+I_chg) and MSF 7.39: osc_hold and its samples are in osc-cm-ff-hot-floor.md ("Fix").

@@ -1,4 +1,8 @@
-# pkdet: the TRACK = 0 trip is not a ratio at ff_hot (pkdet_offset reads 3.41; open)
+# pkdet: the TRACK = 0 trip is not a ratio at ff_hot (pkdet_offset reads 3.41; closed)
+
+**Status.** Closed by a new schematic: delta is a ratio of MIM capacitors and the compare runs
+through the update's own path; the cause found there, the attempts and the figures are in
+`docs/notes/pkdet-ratio-by-capacitance.md`. What follows is the record of the schematic before.
 
 **Symptom.** `signoff sim signoff/bident_sine.toml pkdet_droop --corner ff_hot`: delta_pct = 1.28,
 offset_mv = -4.37, offset_over_delta = 3.41 (row pkdet_offset, max 0.5); tt: 3.03 %, -0.42 mV, 0.137.
