@@ -69,7 +69,8 @@ def parse_output(bench, corner, stdout):
 
 def run_one(bench, corner, out):
     folder = os.path.join(out, bench, corner)
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder]
+    # the nominal sample only: mismatch is judged at the specification's corners (signoff run)
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", folder]
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "crossings.log"), "w") as f:

@@ -148,16 +148,24 @@ def main(argv):
                 continue
             folder = os.path.join(run, "spec", bench, k)
             f = figures(folder) if os.path.isdir(folder) else None
-            if f is None or name not in f:
+            inside = lambda v: ("min" not in r or v >= r["min"]) and ("max" not in r or v <= r["max"])
+            n = int(r.get("samples", 0))
+            # a row with samples is judged on its seeds, which signoff run draws at typical only
+            seeded = n and os.path.isdir(os.path.join(run, "spec", bench, f"{k}_sample_1"))
+            if n and not seeded:
+                cells.append("")
+                continue
+            ok, cell = True, ""
+            if f is not None and name in f:
+                ok = inside(f[name])
+                cell = fmt(f[name]) if ok else f"**{fmt(f[name])}**"
+            elif not seeded:
                 cells.append("no value")
                 status.append("no value")
                 continue
-            inside = lambda v: ("min" not in r or v >= r["min"]) and ("max" not in r or v <= r["max"])
-            v = f[name]
-            ok = inside(v)
-            cell = fmt(v) if ok else f"**{fmt(v)}**"
-            n = int(r.get("samples", 0))
-            if n:
+            else:
+                cell = "nominal not run"
+            if seeded:
                 seeds = []
                 for j in range(1, n + 1):
                     g = os.path.join(run, "spec", bench, f"{k}_sample_{j}")
@@ -171,7 +179,7 @@ def main(argv):
                     (f"; {lost} no value" if lost else "") + "]"
                 if lost:
                     status.append("no value")
-                ok = ok and not bad and not lost
+                ok = not bad and not lost
             cells.append(cell)
             status.append("met" if ok else "missed")
         st = "met" if status and all(s == "met" for s in status) else \

@@ -44,61 +44,68 @@ the signoff run at commit 9d4dda2 (schematic; the results table's run); `make si
 plot in build/sim/.
 
 <!-- results: begin (written by tools/summary.py from the last signoff run; do not edit) -->
-From `signoff run signoff/bident_sine.toml` on the schematic (xschem netlists of the leaves, kit models, one nominal sample), at commit 9d4dda2, 2026-12-23 01:34 UTC. Nothing here is from an extracted layout or from the model. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
+From `signoff run signoff/bident_sine.toml` at commit 1a76690 (.ci/run on a clean clone, empty HOME: 129 passed, 0 failed, 23.5 min), 2026-12-23 07:34 UTC: xschem netlists of the leaves and kit models; biquad 2 of the filter from its extracted layout (capacitance only) wherever a bench holds the filter, as the netlist column says. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | unit | status |
-|---|---|---|---|---|---|---|
-| osc_span_low | <= 100 | 63.96 | 42.47 | 96.08 | kHz | met |
-| osc_span_high | >= 1000 | 2429 | 1896 | 2965 | kHz | met |
-| osc_2m | >= 2000 | 2429 |  |  | kHz | met (stretch) |
-| osc_start | <= 5 | 3.792 | 4.827 | 2.965 | us | met |
-| thd_200k | <= -42 | -52.25 | -49.31 | no value | dBc | no value |
-| thd_200k_tt | <= -50 | -52.25 |  |  | dBc | met (stretch) |
-| thd_1m | <= -42 | -51.52 | -48.98 | -52.91 | dBc | met |
-| amp_1m | >= 80 and <= 130 | 110.1 | 81.3 | 129.9 | mV | met |
-| idd_1m | <= 380 | 266.3 |  |  | uA | met |
-| cmfb_pm | >= 55 | 64.97 | 73.95 | 64.44 | deg | met |
-| osc_cm_pm | >= 55 | 65.81 | 76.8 | 62.37 | deg | met |
-| vi_pm | >= 55 | 81.97 | 79.13 | 84.34 | deg | met |
-| main_tt | <= -42 | -52.87 |  |  | dBc | met |
-| main | >= 50 | 99.69 | 67.57 | 91.68 | mV | met |
-| main_logic | >= 3 | 4 | 3 | 5 | codes | met |
-| search | <= 1 | no bench | no bench | no bench | codes | no bench |
-| model_amp | <= 1 | no bench |  |  | dB | no bench |
-| logic_bench | <= 0 | no bench |  |  | checks | no bench |
-| logic_reset | <= 0 | no bench |  |  | outputs | no bench |
-| flow_drc | <= 0 | no bench |  |  | violations | no bench |
-| flow_setup | >= 0 | no bench |  |  | ns | no bench |
-| flow_hold | >= 0 | no bench |  |  | ns | no bench |
-| osc_hold_drift | >= -2 and <= 2 | 0.4294 | **3.477** | 1.439 | % | missed |
-| ota_in_tail | >= 0 | 113.9 | 26.97 | 219.6 | mV | met |
-| ota_in_pair | >= 0 | 605.1 | 388.5 | 849.3 | mV | met |
-| ota_hd3 | <= -58 | -61.52 | -58.91 | -59.54 | dBc | met |
-| filter_track | >= 0.8 and <= 1.25 | 0.9994 | 0.8608 | 1.031 |  | met |
-| pkdet_hit | <= 0 | 0 | 0 | 0 |  | met |
-| pkdet_droop | <= 0.3 | 0.01298 | 0.01276 | 0.2874 | V/s | met |
-| pkdet_offset | <= 0.5 | 0.1375 | 0.05351 | **3.405** |  | missed |
+| row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
+|---|---|---|---|---|---|---|---|
+| osc_span_low | <= 100 | 64.64 | 54.57 | 95.68 | kHz | schematic | met |
+| osc_span_high | >= 1000 | 2520 | 1850 | 3320 | kHz | schematic | met |
+| osc_2m | >= 2000 | 2520 |  |  | kHz | schematic | met (stretch) |
+| osc_start | <= 5 | 3.584 | 4.358 | 2.729 | us | schematic | met |
+| thd_200k | <= -42 | -52.64 | -49.59 | -51.25 | dBc | schematic, biquad 2 extracted | met |
+| thd_200k_tt | <= -50 | -52.64 |  |  | dBc | schematic, biquad 2 extracted | met (stretch) |
+| thd_1m | <= -42 | -52.19 | -49.12 | -51.86 | dBc | schematic, biquad 2 extracted | met |
+| amp_1m | >= 80 and <= 130 | 114.1 | 103.8 | 103.8 | mV | schematic, biquad 2 extracted | met |
+| idd_1m | <= 380 | 280.8 |  |  | uA | schematic, biquad 2 extracted | met |
+| cmfb_pm | >= 55 | 58.92 | 66.28 | 59.31 | deg | schematic, biquad 2 extracted | met |
+| osc_cm_pm | >= 55 | 74.04 | 75.13 | 72.47 | deg | schematic | met |
+| vi_pm | >= 55 | 81.68 | 76.87 | 83.87 | deg | schematic | met |
+| main_tt | <= -42 | -53.12 |  |  | dBc | schematic, biquad 2 extracted | met |
+| main | >= 50 | 110.1 | 91.45 | 53.73 | mV | schematic, biquad 2 extracted | met |
+| main_logic | >= 3 | 6 | 5 | 8 | codes | schematic, biquad 2 extracted | met |
+| search | <= 1 | no bench | no bench | no bench | codes |  | no bench |
+| model_amp | <= 1 | no bench |  |  | dB |  | no bench |
+| logic_bench | <= 0 | no bench |  |  | checks |  | no bench |
+| logic_reset | <= 0 | no bench |  |  | outputs |  | no bench |
+| flow_drc | <= 0 | no bench |  |  | violations |  | no bench |
+| flow_setup | >= 0 | no bench |  |  | ns |  | no bench |
+| flow_hold | >= 0 | no bench |  |  | ns |  | no bench |
+| osc_hold_drift | >= -2 and <= 2 | -0.1376 | -0.261 | 0.1938 | % | schematic | met |
+| ota_in_tail | >= 0 | 172.3 | 20.73 | 323.5 | mV | schematic | met |
+| ota_in_pair | >= 0 | 607.2 | 400.6 | 876.2 | mV | schematic | met |
+| ota_hd3 | <= -58 | -61.52 | -58.91 | -59.54 | dBc | schematic | met |
+| ota_hd2 | <= -60 | -195.7 [10 seeds: -76.63 .. -45.43; 5 outside] | -197.6 [10 seeds: none; 10 no value] | -194.1 [10 seeds: none; 10 no value] | dBc | schematic | missed, no value |
+| filter_track | >= 0.8 and <= 1.25 | no value | no value | no value |  | schematic, biquad 2 extracted | no value |
+| pkdet_hit | <= 0 | 0 | 0 | 0 |  | schematic | met |
+| pkdet_droop | <= 0.3 | 0.004976 | 0.004768 | 0.03055 | V/s | schematic | met |
+| pkdet_offset | <= 0.5 | 0.07975 [20 seeds: 1.173e-10 .. 0.4336; 1 no value] | 0.07881 [20 seeds: none; 20 no value] | 0.1161 [20 seeds: none; 20 no value] |  | schematic | missed, no value |
+| osc_irregular | <= 0 | 0 | 0 | **22** |  | schematic | missed |
+| vi_a1_rail | >= 0 | 369.7 | 211.9 | 402.6 | mV | schematic | met |
+| vi_a2_rail | >= 0 | 509.6 | 494.9 | 427.6 | mV | schematic | met |
+| bias_start | <= 1 | 0.15 | 0.35 | 0.05 | us | schematic | met |
 
 Missed figures are in bold. Wall time of each bench's run (minutes, the runs sharing 8 cores, so longer than the CPU time of a run alone):
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| osc_span | 1.5 | 1.3 | 1.5 |
-| osc_start | 0.4 | 0.4 | 0.6 |
-| osc_cm | 0.1 | 0.1 | 0.1 |
+| osc_span | 0.7 | 0.6 | 0.7 |
+| osc_start | 0.2 | 0.2 | 0.2 |
+| osc_cm | 0.0 | 0.1 | 0.1 |
 | vi_loop | 0.0 | 0.0 | 0.0 |
-| osc_hold | 3.2 | 3.2 | 4.4 |
-| cmfb | 1.7 | 1.5 | 0.5 |
-| filter_ac | 0.2 | 0.8 | 0.2 |
+| osc_hold | 2.4 | 2.1 | 2.4 |
+| cmfb | 1.1 | 1.9 | 1.2 |
+| filter_ac | not run | not run | not run |
 | load_sweep | no row: not run | no row: not run | no row: not run |
 | ota_lin | 0.0 | 0.0 | 0.0 |
-| ota_in_tri | 3.5 | 3.7 | 3.5 |
-| pkdet_step | 2.8 | 2.7 | 2.2 |
-| pkdet_droop | 4.5 | 4.2 | 3.6 |
+| ota_in_tri | 0.7 | 0.7 | 0.9 |
+| pkdet_step | 1.2 | 1.1 | 1.1 |
+| pkdet_droop | 0.8 | 0.8 | 0.7 |
 | logic_smoke | no row: not run | no row: not run | no row: not run |
-| chain_200k | 15.2 | 18.3 | 15.8 |
-| chain_1m | 16.8 | 15.4 | 13.6 |
-| whole | 19.0 | 14.0 | 22.4 |
+| chain_200k | 4.0 | 3.3 | 4.8 |
+| chain_1m | 3.7 | 3.9 | 4.3 |
+| whole | 12.9 | 13.2 | 17.2 |
+| osc_reg | 8.6 | 8.3 | 9.1 |
+| bias_startup | 0.0 | 0.0 | 0.0 |
 <!-- results: end -->
 
 chain_200k at ff_hot gives no value: its record holds one output period 35 % long among the last
@@ -125,6 +132,17 @@ simulates biquad 2 extracted, biquads 1 and 3 from their schematics. The PNG is 
 `layout/plot.py` from the GDS that `make layout` writes. Design notes: `docs/notes/layout-*.md`.
 
 <!-- results biquad: begin (written by tools/summary.py from the last signoff run; do not edit) -->
+From `signoff run signoff/biquad.toml` at commit 1a76690 (.ci/run on a clean clone), 2026-12-23 07:34 UTC: the drawn cell's extracted layout (Magic, capacitance only) and kit models. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
+|---|---|---|---|---|---|---|---|
+| biquad_cmfb_pm | >= 55 | 56.69 | 64.66 | 56.83 | deg | extracted layout | met |
+
+Missed figures are in bold. Wall time of each bench's run (minutes, the runs sharing 8 cores, so longer than the CPU time of a run alone):
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| biquad_cmfb | 0.2 | 0.2 | 0.2 |
 <!-- results biquad: end -->
 
 ## CPU per bench

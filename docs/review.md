@@ -36,20 +36,21 @@ per row and corner.
 
 ## Review of the first cut (D1 .. D10)
 
-Figures below are from the schematic, except where a row names the extracted biquad 2, and from
-the runs named in each line; "CI" is `.ci/run` on a clean clone at the commit named in
-`signoff/pending`'s header (its `signoff run`), "tree of 2026-12-23" a `signoff sim` run of the
-working tree while the change was made.
+Figures below are from the schematic, with biquad 2 extracted in the benches that hold the
+filter (cmfb, filter_ac, the chains, whole). "Run S" is `.ci/run` on a copy of the working tree of
+2026-12-23 06:26 UTC (its `signoff run`); "tree of HH:MM" is a `signoff sim` run of the working
+tree at that time on 2026-12-23, while the change was made; the README's results table holds the
+clean-clone CI run's figures.
 
 | id | finding | shown by | result |
 |---|---|---|---|
-| D1 | the oscillator's periods irregular beside its neighbours | `osc_reg` (bias, osc, dac6 and pkdet on the real lines; code 27 -> 0 -> 63 through the kit buffers with CLR and UPD toggling; 2 uA and 0.4 uA; `benches/lib/periods.py`), row osc_irregular (periods more than 5 % off the mean over at least 40, max 0) | cause 1 found and fixed: the detector's CLR dumped its hold capacitor into the shared VCM ladder, which also made VH and VL (-0.22 .. -0.26 V for ~2 us at ff_hot): the oscillator has its own threshold string (docs/notes/osc-shared-ladder.md) and the detector clears into a local follower (docs/notes/pkdet-ratio-by-capacitance.md). Cause 2, runt bursts whose count follows the time step (the SR latch landed on its metastable root in one accepted step), is the simulator's, mitigated by chgtol = 1e-16 and finer steps, not removed (docs/notes/osc-latch-timestep.md). @D1@ |
-| D2 | the amplitude window spent by the supply | the triangle's height 2 I_B R_U from the oscillator's own string (no longer 0.2 VDD); amp_1m at every corner; amp over seeds in `make mc` | @D2@ |
-| D3 | a phase margin taken on a railed amplifier | `vi_loop` prints vi_a1_rail_mv and vi_a2_rail_mv and no margin when either is negative (rows vi_a1_rail, vi_a2_rail); vi_conv's second amplifier now a common-source stage (docs/notes/osc-vi-headroom.md) | @D3@ |
-| D4 | the detector's decision not a ratio; mismatch swamps it | pkdet redesigned: the hold stored through the comparison's own path, delta a MIM ratio (docs/notes/pkdet-ratio-by-capacitance.md); row pkdet_offset with samples = 20 (every corner) | @D4@ |
-| D5 | the oscillator's common-mode trim runs out at -40 C | `osc_hold` (row osc_hold_drift), which also prints the trim's position in its range; `osc_cm` (row osc_cm_pm) | @D5@ |
-| D6 | CI's cost | trims on bias and oscillator alone and the AC sweeps in one ngspice run without the kit buffers (`benches/chain.py`: chain_1m at tt 115 .. 135 s of CPU against 210 s before, tree of 2026-12-23); faults aimed at short benches (cmfb_line_cap_typo on cmfb; the layout's on LVS); mismatch on short benches (ota_lin, filter_ac, pkdet_droop, osc_hold); the README's CPU table (`make cpu`) | @D6@ |
-| D7 | `make sim` fails on a fresh machine | `make deps` (tools/deps.sh: numpy, matplotlib, pip then Debian's package) run by `make sim` and `.ci/run` | @D7@ |
-| D8 | margins that one more condition would cross | `make crossings` (crossings/crossings.toml: five crossings; docs/crossings.md); ota_in's tails on their own 32/2 line and a 24/0.5 pair (docs/notes/filter-ota-in-tail-margin.md) | @D8@ |
-| D9 | mismatch brings back the even harmonics | `ota_lin` prints hd2_dbc; row ota_hd2 (<= -60 dBc over 10 seeds): the OTA's translinear loop P1-P4 makes it (docs/notes/filter-ota-hd2-mismatch.md, four attempts); `make mc` records the chain's HD2 | @D9@ |
-| D10 | mismatch moves f0 against f_osc | row filter_track with samples = 10 (the filter's side); `make mc` (reference code over seeds) | @D10@ |
+| D1 | the oscillator's periods irregular beside its neighbours | `osc_reg` (bias, osc, dac6 and pkdet on the real lines; code 27 -> 0 -> 63 through the kit buffers with CLR and UPD toggling; 2 uA and 0.4 uA; `benches/lib/periods.py`), row osc_irregular (periods more than 5 % off the mean over at least 40, max 0) | cause 1 found and fixed: the detector's CLR dumped its hold capacitor into the shared VCM ladder, which also made VH and VL (-0.22 .. -0.26 V for ~2 us at ff_hot): the oscillator has its own threshold string (docs/notes/osc-shared-ladder.md) and the detector clears into a local follower (docs/notes/pkdet-ratio-by-capacitance.md). Cause 2, runt bursts whose count follows the time step (the SR latch landed on its metastable root in one accepted step), is the simulator's, mitigated by chgtol = 1e-16 and finer steps, not removed (docs/notes/osc-latch-timestep.md). osc_irregular 0 at tt and ss_cold; at ff_hot 22 (osc_reg alone, tree of 07:00) and 103 (run S), all runts at 0.4 uA: on `signoff/pending`. tone_code_step: osc_reg shows no period more than 2.4 % off at either code step at tt and ss_cold (worst -1.88 / -2.38 %). chain_200k at ff_hot now gives a value (thd_200k -51.75 dBc, run S) |
+| D2 | the amplitude window spent by the supply | the triangle's height 2 I_B R_U from the oscillator's own string (no longer 0.2 VDD); amp_1m at every corner; amp over seeds in `make mc` | the height no longer follows VDD. amp_1m (chain_1m) 114.2 / 103.8 / 103.6 mV at tt / ss_cold / ff_hot (run S; limits 80 .. 130: 24, 24 and 26 mV from the nearer limit), against 110.1 / 81.3 / 129.9 in run D. Over seeds: `make mc`, docs/mc.md |
+| D3 | a phase margin taken on a railed amplifier | `vi_loop` prints vi_a1_rail_mv and vi_a2_rail_mv and no margin when either is negative (rows vi_a1_rail, vi_a2_rail); vi_conv's second amplifier now a common-source stage (docs/notes/osc-vi-headroom.md) | vi_a1_rail 369.7 / 211.9 / 402.6 mV, vi_a2_rail 509.6 / 494.9 / 427.6 mV, vi_pm 81.7 / 76.9 / 83.9 deg (tt / ss_cold / ff_hot; tree of 07:00, run S the same); a deck with the amplifier starved read -151.6 mV, no margin, exit 1 |
+| D4 | the detector's decision not a ratio; mismatch swamps it | pkdet redesigned: the hold stored through the comparison's own path, delta a MIM ratio (docs/notes/pkdet-ratio-by-capacitance.md); rows pkdet_offset (every corner) and pkdet_offset_mc (20 fixed seeds; signoff run judges seeds at typical) | met at nominal at every corner (offset_over_delta 0.080 / 0.079 / 0.116, delta 5.2 .. 5.4 %, droop 0.005 / 0.005 / 0.031 V/s; pkdet_hit 0 at every corner); not over 20 seeds (tt worst of 19 0.434 and one seed with no figure, .ci/run at 1a76690; ss_cold 12 of 20 with no figure by signoff sim: the update does not settle against the comparators' offsets; ff_hot worst of 19 0.408): on `signoff/pending` with 20 attempts recorded |
+| D5 | the oscillator's common-mode trim runs out at -40 C | `osc_hold` (row osc_hold_drift), which also prints the trim's position in its range; `osc_cm` (row osc_cm_pm) | osc_hold_drift -0.14 / -0.26 / 0.19 % (tree of 07:00; run S -0.26 worst), over 10 seeds at tt -0.84 .. 1.00 % (trim 7.8 .. 13.6 % of I_chg against a top of ~20 %); osc_cm_pm 74.0 / 75.1 / 72.5 deg (run S worst 72.5). The 10-seed run is not in CI (130 s a run at every corner): `signoff/pending`, mismatch. The wider trim moved f_osc per uA at ff_hot (D10) |
+| D6 | CI's cost | trims on bias and oscillator alone and the AC sweeps in one ngspice run without the kit buffers (`benches/chain.py`: chain_1m at tt 115 .. 135 s of CPU against 210 s before, tree of 2026-12-23); faults aimed at short benches (cmfb_line_cap_typo on cmfb; the layout's on LVS); mismatch on short benches (ota_lin, filter_ac, pkdet_droop, osc_hold); the README's CPU table (`make cpu`) | chain_1m at tt 115 .. 135 s of CPU (trims 11 s, AC 20 s, transient 85 .. 98 s) against 210 s with the whole core in every step, tree of 2026-12-23. CI: run S 40.7 min wall (146.5 min of CPU) while two design runs shared the cores; the clean-clone figure is the README's. Per bench: the README's CPU table |
+| D7 | `make sim` fails on a fresh machine | `make deps` (tools/deps.sh: numpy, matplotlib, pip then Debian's package) run by `make sim` and `.ci/run` | `make sim` on a clean clone with an empty HOME: see the README's Use section for the run |
+| D8 | margins that one more condition would cross | `make crossings` (crossings/crossings.toml: five crossings; docs/crossings.md); ota_in's tails on their own 32/2 line and a 24/0.5 pair (docs/notes/filter-ota-in-tail-margin.md) | ota_in_tail 21.5 mV at ss_cold and 42.0 at x_ss_cold_lv (was 27 at ss_cold, -16 after the threshold change); the crossings' record is docs/crossings.md |
+| D9 | mismatch brings back the even harmonics | `ota_lin` prints hd2_dbc; row ota_hd2 (<= -60 dBc over 10 seeds): the OTA's translinear loop P1-P4 makes it (docs/notes/filter-ota-hd2-mismatch.md, four attempts); `make mc` records the chain's HD2 | ota_hd2 over 10 seeds: worst -45.4 dBc at tt (.ci/run at 1a76690), -44.6 at ss_cold and -47.1 at ff_hot (signoff sim, tree of 05:55), 5 of 10 outside at each: on `signoff/pending` after four attempts; chain_1m HD2 over 4 seeds at tt -49.8 .. -62.6 dBc with THD -47.8 .. -51.4 dBc (tree of 04:20) |
+| D10 | mismatch moves f0 against f_osc | rows filter_track (every corner) and filter_track_mc (10 fixed seeds, the filter's side); `make mc` (reference code over seeds) | the filter's side holds: over 10 seeds 1.001 .. 1.049 at tt (.ci/run at 1a76690), 0.878 .. 0.932 at ss_cold and 1.012 .. 1.049 at ff_hot (signoff sim, tree of 05:55). The oscillator's does not: f_high over 6 seeds at tt sigma 8 % (tree of 05:00); chain_1m's reference code 34 / 40 / 58 (run S): ff_hot outside 6 .. 57 since the wider common-mode trim. On `signoff/pending` (ref_code_range) |
