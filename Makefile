@@ -43,7 +43,7 @@ WHOLE_RUN := build/signoff/bident_sine.sim.whole/spec/whole/tt
 sim: deps netlist layout rtl-build
 	signoff sim signoff/bident_sine.toml whole --corner tt
 	@mkdir -p build/sim
-	$(PYTHON) tools/plot_sine.py $(WHOLE_RUN)/whole.txt build/sim/whole.png "whole generator, tt, reset code 27 (schematic)"
+	$(PYTHON) tools/plot_sine.py $(WHOLE_RUN)/whole.txt build/sim/whole.png "whole generator, tt, reset code 27 (schematic, biquad 2 extracted)"
 	@echo "plot: build/sim/whole.png"
 
 # Every bench at one corner, as designers run them: make typical | slow | fast

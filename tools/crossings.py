@@ -40,7 +40,7 @@ def crossing_corners():
 def benches():
     with open(os.path.join(ROOT, "signoff/bident_sine.toml"), "rb") as f:
         names = [b["name"] for b in tomllib.load(f).get("bench", [])]
-    return [b for b in names if b not in LONG] + ["chain_1m"] * ("chain_1m" in names)
+    return [b for b in names if b not in LONG]
 
 
 def parse_output(bench, corner, stdout):
@@ -88,6 +88,9 @@ def main():
     ap.add_argument("--corners")
     ap.add_argument("--out", default="build/crossings")
     ap.add_argument("--doc", default="docs/crossings.md")
+    ap.add_argument("--commit", help="the commit the runs were made at (default: HEAD now)")
+    ap.add_argument("--render", action="store_true",
+                    help="write the doc from the runs already in OUT (their crossings.log), run nothing")
     a = ap.parse_args()
     corners = a.corners.split(",") if a.corners else crossing_corners()
     bl = a.benches.split(",") if a.benches else benches()
@@ -97,19 +100,40 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "."], cwd=ROOT).returncode != 0
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    started = "started " + datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    if a.commit:
+        commit, dirty = a.commit, False
     jobs = [(b, c) for b in bl for c in corners]
     # the long chain first, so that it does not finish last alone
     jobs.sort(key=lambda j: j[0] != "chain_1m")
-    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        res = list(ex.map(lambda j: run_one(j[0], j[1], a.out), jobs))
+    if a.render:
+        res = []
+        for b, c in jobs:
+            log = os.path.join(ROOT, a.out, b, c, "crossings.log")
+            if not os.path.exists(log):
+                res.append((b, c, None, {}, {}))
+                continue
+            text = open(log).read()
+            figs, rows = parse_output(b, c, text)
+            ok = bool(figs) and "not measured" not in text
+            res.append((b, c, ok, figs, rows))
+        when = max((os.path.getmtime(os.path.join(ROOT, a.out, b, c, "crossings.log"))
+                    for b, c in jobs if os.path.exists(os.path.join(ROOT, a.out, b, c, "crossings.log"))),
+                   default=None)
+        if when:
+            started = "its last run ending " + datetime.datetime.fromtimestamp(
+                when, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    else:
+        with ThreadPoolExecutor(max_workers=a.jobs) as ex:
+            res = list(ex.map(lambda j: run_one(j[0], j[1], a.out), jobs))
     table = {(b, c): (ok, f, r) for b, c, ok, f, r in res}
     L = ["# Crossings", "",
          f"Written by tools/crossings.py (`make crossings`) from `signoff sim {CONFIG} BENCH --corner "
          f"CORNER`, one run a bench and corner, at commit {commit}"
-         f"{' with uncommitted changes' if dirty else ''}, started {started}. Figures are from the "
-         "schematic (xschem netlists of the leaves, kit models, one nominal sample), not from an "
-         "extracted layout or the model. Not in CI. Benches left out: "
+         f"{' with uncommitted changes' if dirty else ''}, {started}. Figures are from xschem netlists "
+         "of the leaves and kit models, one nominal sample, with biquad 2 extracted in the benches "
+         "that hold the filter (cmfb, filter_ac, chain_1m); none is from the model. Not in CI. "
+         "Benches left out: "
          + ", ".join(sorted(LONG)) + ".", "",
          "Corners (crossings/crossings.toml):", ""]
     with open(os.path.join(ROOT, CONFIG), "rb") as f:
@@ -136,9 +160,10 @@ def main():
                     names.append(k)
         L += [f"### {b}", "", "| figure | " + " | ".join(corners) + " |",
               "|---|" + "---|" * len(corners)]
-        L.append("| run | " + " | ".join("ok" if table[(b, c)][0] else "**failed**"
+        L.append("| run | " + " | ".join("ok" if table[(b, c)][0] else "not finished (stopped)"
+                                         if table[(b, c)][0] is None else "**failed**"
                                          for c in corners) + " |")
-        failed += sum(not table[(b, c)][0] for c in corners)
+        failed += sum(table[(b, c)][0] is False for c in corners)
         for k in names:
             cells = []
             for c in corners:

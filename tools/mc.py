@@ -54,15 +54,22 @@ def main():
     ap.add_argument("--jobs", type=int, default=2, help="benches run at once")
     ap.add_argument("--out", default="build/mc")
     ap.add_argument("--doc", default="docs/mc.md")
+    ap.add_argument("--render", action="store_true",
+                    help="write the doc from the sample folders already in OUT, run nothing")
     a = ap.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "."], cwd=ROOT).returncode != 0
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     runs = [(b, c) for c in a.corners.split(",") for b in a.benches.split(",")]
+    if a.render:
+        started = ("written from the sample folders in " + a.out + " at " + started
+                   + " (a sample without figures had not finished or failed)")
+    else:
+        started = "started " + started
     os.makedirs(os.path.join(ROOT, a.out), exist_ok=True)
     procs = []
-    for b, c in runs:
+    for b, c in ([] if a.render else runs):
         log = open(os.path.join(ROOT, a.out, f"{b}_{c}.log"), "w")
         procs.append(subprocess.Popen(["signoff", "sim", CONFIG, b, "--corner", c, "--samples",
                                        str(a.samples), "--out", os.path.join(a.out, f"{b}_{c}")],
@@ -74,9 +81,9 @@ def main():
     L = ["# Mismatch of the chain", "",
          f"Written by tools/mc.py (`make mc`) from `signoff sim {CONFIG} BENCH --corner C --samples "
          f"{a.samples}` at {a.corners.replace(',', ', ')} (signoff's fixed seeds), at commit {commit}"
-         f"{' with uncommitted changes' if dirty else ''}, started {started}. Figures are from the "
-         "schematic (xschem netlists of the leaves, kit models with mismatch), not from an extracted "
-         "layout or the model. Not in CI. Each sample is read against the specification's limits on "
+         f"{' with uncommitted changes' if dirty else ''}, {started}. Figures are from the "
+         "schematic (xschem netlists of the leaves, kit models with mismatch) with biquad 2 extracted, "
+         "not from the model. Not in CI. Each sample is read against the specification's limits on "
          "the figure (thd <= -42 dBc; amp_1m 80 .. 130 mV) and the reference code's window 6 .. 57.",
          ""]
     bad = 0
@@ -94,7 +101,7 @@ def main():
             f = figures(os.path.join(run, n)) if os.path.isdir(os.path.join(run, n)) else None
             label = "nominal" if n == c else f"seed {n.rsplit('_', 1)[1]}"
             if not f or "thd_dbc" not in f:
-                L.append(f"| {label} | " + " | ".join("" for _ in COLUMNS) + " | **run failed** |")
+                L.append(f"| {label} | " + " | ".join("" for _ in COLUMNS) + " | **run failed or not finished** |")
                 continue
             if n != c:
                 for c in COLUMNS:

@@ -39,12 +39,13 @@ the DAC code, so no one aligns it.
 ![The whole generator from power-up at tt: the sine at the reset code, START at 20 us, the
 search's first steps; below, the spectrum of the 8 periods before START](docs/plots/whole_tt.png)
 
-`docs/plots/whole_tt.png`: made by `tools/plot_sine.py` from the `whole` bench's record at tt in
-the signoff run at commit 9d4dda2 (schematic; the results table's run); `make sim` makes the same
-plot in build/sim/.
+`docs/plots/whole_tt.png`: made by `tools/plot_sine.py` from the `whole` bench's record at tt of
+`make sim` on a clean clone at commit 1a76690 with an empty HOME (13.1 min wall; `make deps`
+installed matplotlib, which the machine lacked), schematic with biquad 2 extracted: THD -53.12 dBc,
+110.1 mV, 6 code steps in the record. `make sim` makes the same plot in build/sim/.
 
 <!-- results: begin (written by tools/summary.py from the last signoff run; do not edit) -->
-From `signoff run signoff/bident_sine.toml` at commit 1a76690 (.ci/run on a clean clone, empty HOME: 129 passed, 0 failed, 23.5 min), 2026-12-23 07:34 UTC: xschem netlists of the leaves and kit models; biquad 2 of the filter from its extracted layout (capacitance only) wherever a bench holds the filter, as the netlist column says. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
+From `signoff run signoff/bident_sine.toml` at commit a132914 (.ci/run on a clean clone, empty HOME: 129 passed, 0 failed, 24.3 min), 2026-12-23 08:06 UTC: xschem netlists of the leaves and kit models; biquad 2 of the filter from its extracted layout (capacitance only) wherever a bench holds the filter, as the netlist column says. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -74,11 +75,13 @@ From `signoff run signoff/bident_sine.toml` at commit 1a76690 (.ci/run on a clea
 | ota_in_tail | >= 0 | 172.3 | 20.73 | 323.5 | mV | schematic | met |
 | ota_in_pair | >= 0 | 607.2 | 400.6 | 876.2 | mV | schematic | met |
 | ota_hd3 | <= -58 | -61.52 | -58.91 | -59.54 | dBc | schematic | met |
-| ota_hd2 | <= -60 | -195.7 [10 seeds: -76.63 .. -45.43; 5 outside] | -197.6 [10 seeds: none; 10 no value] | -194.1 [10 seeds: none; 10 no value] | dBc | schematic | missed, no value |
-| filter_track | >= 0.8 and <= 1.25 | no value | no value | no value |  | schematic, biquad 2 extracted | no value |
+| ota_hd2 | <= -60 | -195.7 [10 seeds: -76.63 .. -45.43; 5 outside] |  |  | dBc | schematic | missed |
+| filter_track | >= 0.8 and <= 1.25 | 0.9969 | 0.8739 | 1.007 |  | schematic, biquad 2 extracted | met |
+| filter_track_mc | >= 0.8 and <= 1.25 | 0.9969 [10 seeds: 1.001 .. 1.049] |  |  |  | schematic, biquad 2 extracted | met |
 | pkdet_hit | <= 0 | 0 | 0 | 0 |  | schematic | met |
 | pkdet_droop | <= 0.3 | 0.004976 | 0.004768 | 0.03055 | V/s | schematic | met |
-| pkdet_offset | <= 0.5 | 0.07975 [20 seeds: 1.173e-10 .. 0.4336; 1 no value] | 0.07881 [20 seeds: none; 20 no value] | 0.1161 [20 seeds: none; 20 no value] |  | schematic | missed, no value |
+| pkdet_offset | <= 0.5 | 0.07975 | 0.07881 | 0.1161 |  | schematic | met |
+| pkdet_offset_mc | <= 0.5 | 0.07975 [20 seeds: 1.173e-10 .. 0.4336; 1 no value] |  |  |  | schematic | missed, no value |
 | osc_irregular | <= 0 | 0 | 0 | **22** |  | schematic | missed |
 | vi_a1_rail | >= 0 | 369.7 | 211.9 | 402.6 | mV | schematic | met |
 | vi_a2_rail | >= 0 | 509.6 | 494.9 | 427.6 | mV | schematic | met |
@@ -88,32 +91,32 @@ Missed figures are in bold. Wall time of each bench's run (minutes, the runs sha
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| osc_span | 0.7 | 0.6 | 0.7 |
-| osc_start | 0.2 | 0.2 | 0.2 |
-| osc_cm | 0.0 | 0.1 | 0.1 |
+| osc_span | 0.9 | 0.8 | 0.8 |
+| osc_start | 0.2 | 0.3 | 0.2 |
+| osc_cm | 0.1 | 0.1 | 0.1 |
 | vi_loop | 0.0 | 0.0 | 0.0 |
-| osc_hold | 2.4 | 2.1 | 2.4 |
-| cmfb | 1.1 | 1.9 | 1.2 |
-| filter_ac | not run | not run | not run |
+| osc_hold | 3.0 | 2.5 | 2.7 |
+| cmfb | 1.4 | 2.3 | 1.3 |
+| filter_ac | 0.2 | 0.3 | 0.2 |
 | load_sweep | no row: not run | no row: not run | no row: not run |
 | ota_lin | 0.0 | 0.0 | 0.0 |
-| ota_in_tri | 0.7 | 0.7 | 0.9 |
-| pkdet_step | 1.2 | 1.1 | 1.1 |
-| pkdet_droop | 0.8 | 0.8 | 0.7 |
+| ota_in_tri | 0.9 | 0.8 | 0.9 |
+| pkdet_step | 1.5 | 1.2 | 1.3 |
+| pkdet_droop | 0.9 | 1.0 | 0.9 |
 | logic_smoke | no row: not run | no row: not run | no row: not run |
-| chain_200k | 4.0 | 3.3 | 4.8 |
-| chain_1m | 3.7 | 3.9 | 4.3 |
-| whole | 12.9 | 13.2 | 17.2 |
+| chain_200k | 4.7 | 4.1 | 5.2 |
+| chain_1m | 4.2 | 4.7 | 4.7 |
+| whole | 14.2 | 12.5 | 17.3 |
 | osc_reg | 8.6 | 8.3 | 9.1 |
 | bias_startup | 0.0 | 0.0 | 0.0 |
 <!-- results: end -->
 
-chain_200k at ff_hot gives no value: its record holds one output period 35 % long among the last
-eight, and `benches/lib/spectrum.py` takes no spectrum over such a record
-(docs/notes/osc-ff-hot-200k-glitch.md). The `whole` bench now records 84 us at a 5 ns step
-with KLU and START at 20 us, instead of 84 us at 2 ns with START at 26 us, after it came near
-its time-out (docs/notes/ci-whole-time-out.md); main_tt read -52.60 dBc with the former deck
-(signoff run at 7f88ac0). Design review findings and what shows each: `docs/review.md`.
+What stands open is in `signoff/pending`, each with its best figure: osc_irregular at ff_hot
+(runt tone periods that follow the simulator's time step, docs/notes/osc-latch-timestep.md),
+ota_hd2 (the OTA's HD2 under mismatch, D9), pkdet_offset_mc (the detector over 20 seeds, D4), the
+reference code at ff_hot (D10), and the rows of the model, the logic bench and the flow, which are
+not built. The design review's findings D1-D10 and what shows each: `docs/review.md`; the
+crossings: `docs/crossings.md`; the chain over mismatch seeds: `docs/mc.md`.
 
 ## Layout
 
@@ -132,7 +135,7 @@ simulates biquad 2 extracted, biquads 1 and 3 from their schematics. The PNG is 
 `layout/plot.py` from the GDS that `make layout` writes. Design notes: `docs/notes/layout-*.md`.
 
 <!-- results biquad: begin (written by tools/summary.py from the last signoff run; do not edit) -->
-From `signoff run signoff/biquad.toml` at commit 1a76690 (.ci/run on a clean clone), 2026-12-23 07:34 UTC: the drawn cell's extracted layout (Magic, capacitance only) and kit models. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
+From `signoff run signoff/biquad.toml` at commit a132914 (.ci/run on a clean clone), 2026-12-23 08:06 UTC: the drawn cell's extracted layout (Magic, capacitance only) and kit models. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
