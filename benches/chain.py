@@ -8,8 +8,8 @@ Method, as the datasheet gives it (one corner, one sample, in $SIGNOFF_DIR):
   2. Find the reference code: the code whose transistor AC centre (dac6 + filter + 0.5 pF per
      side pin load + pkdet's input) is nearest that f_osc. f0 is close to linear in
      k = 0.7 + 0.7 code/63 (eq. 3, 4): AC sweeps at codes 0 and 63 place it, then the codes
-     on either side of the estimate decide. The sweeps run without the kit buffers (the code as
-     ideal levels on the DAC's bits), a code an alterparam in one ngspice run; the oscillator
+     on either side of the estimate decide. The sweeps run in one ngspice run, a code an
+     alterparam on the kit buffers' inputs; the oscillator
      stays in the deck, held in reset, only so that every device draws the same mismatch as in
      the chain (a deck of one sample draws devices in netlist order).
   3. Run the chain (bias, osc, dac6, filter, pkdet, pin load, kit buffers holding the code)
@@ -135,21 +135,7 @@ def core_instance(itun, code, rst_delay=None):
         fin = "vcp vcn"
         drive = ""
     return f"""
-vsup vsup 0 {{vdd}}
-vdd_bias vsup vdd_bias 0
-vdd_osc vsup vdd_osc 0
-vdd_dac vsup vdd_dac 0
-vdd_filt vsup vdd_filt 0
-vdd_pkd vsup vdd_pkd 0
-vdd_buf vsup vdd_buf 0
-* IREF and ITUN: bench currents into the pins, each with a 100 Mohm, 1 pF source
-iiref vsup iref_pin 5u
-riref iref_pin 0 100meg
-ciref iref_pin 0 1p
-iitun vsup itun_pin {itun:.6e}
-ritun itun_pin 0 100meg
-citun itun_pin 0 1p
-{rst}rrst rst_src rst_n 1k
+{supplies(itun, ["bias", "osc", "dac", "filt", "pkd", "buf"])}{rst}rrst rst_src rst_n 1k
 vcapsel capsel_src 0 0
 rcapsel capsel_src capsel 1k
 {code_src}* the detector's controls held: no clear, tracking, HIT clear off, update on
@@ -157,7 +143,7 @@ vclr clr_i 0 0
 vtrack track_i 0 {{vdd}}
 vfclr fclr_i 0 0
 vupd upd_i 0 {{vdd}}
-{drive}xcore vdd_bias vdd_osc vdd_dac vdd_filt vdd_pkd vdd_buf 0 itun_pin iref_pin capsel rst_n
+{drive}xcore vdd_bias vdd_osc vdd_dac vdd_filt vdd_pkd vdd_buf 0 itun iref capsel rst_n
 + ci0 ci1 ci2 ci3 ci4 ci5 clr_i track_i fclr_i upd_i {fin} vcp vcn outp outn tone hit
 + b0 b1 b2 b3 b4 b5 bident_sine_core
 * pin load: 0.5 pF per side, capacitive only (the next stage's gate)
@@ -214,8 +200,8 @@ wrdata osc_{tag}.txt v(vcp) v(vcn)
 
 def ac_centres(itun, codes, cpu, tag):
     """Centre frequency of the filter's AC response at each code, in one ngspice run: bias,
-    oscillator (held in reset), dac6, filter and detector as in the core, the code as ideal
-    levels on the DAC's bits, the 0.5 pF a side pin load; the peak of |OUTP - OUTN| for a 1 V
+    oscillator (held in reset), dac6, filter, detector and the kit buffers as in the core, the
+    code on the buffers' inputs, the 0.5 pF a side pin load; the peak of |OUTP - OUTN| for a 1 V
     differential input, placed by spectrum.ac_peak on a sweep of 100 points a decade over
     f_nominal/2.5 .. 2.5 f_nominal (f0 spans 0.6 .. 1.45 f_osc over the codes and corners)."""
     f_nom = itun * HZ_PER_AMP
@@ -226,25 +212,26 @@ def ac_centres(itun, codes, cpu, tag):
                   f"let g = vdb(outp, outn)\nwrdata ac_{code}.txt g\n")
     body = f"""
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
-{supplies(itun, ["bias", "osc", "dac", "filt", "pkd"])}* the oscillator held in reset; CAPSEL low
+{supplies(itun, ["bias", "osc", "dac", "filt", "pkd", "buf"])}* the oscillator held in reset; CAPSEL low
 vrst rst_n 0 0
 vcapsel capsel 0 0
-* the code on the DAC's bits (the kit buffers' outputs in the core)
-vb0 b0 0 {{c0*vdd}}
-vb1 b1 0 {{c1*vdd}}
-vb2 b2 0 {{c2*vdd}}
-vb3 b3 0 {{c3*vdd}}
-vb4 b4 0 {{c4*vdd}}
-vb5 b5 0 {{c5*vdd}}
-* the detector's controls held: no clear, tracking, HIT clear off, update on
-vclr clr 0 0
-vtrack track 0 {{vdd}}
-vfclr fclr 0 0
-vupd upd 0 {{vdd}}
+* the code into the core's kit buffers, as the logic gives it
+vc0 ci0 0 {{c0*vdd}}
+vc1 ci1 0 {{c1*vdd}}
+vc2 ci2 0 {{c2*vdd}}
+vc3 ci3 0 {{c3*vdd}}
+vc4 ci4 0 {{c4*vdd}}
+vc5 ci5 0 {{c5*vdd}}
+* the detector's controls into their buffers: no clear, tracking, HIT clear off, update on
+vclr clr_i 0 0
+vtrack track_i 0 {{vdd}}
+vfclr fclr_i 0 0
+vupd upd_i 0 {{vdd}}
 * AC drive of the filter's input, differential 1 V, common mode VDD/2
 vfinp finp 0 dc {{vdd/2}} ac 0.5
 vfinn finn 0 dc {{vdd/2}} ac -0.5
-{core_lines(["xbias", "xosc", "xdac", "xfilt", "xpkd"])}* pin load: 0.5 pF per side
+{core_lines(["xbias", "xosc", "xdac", "xfilt", "xpkd", "xbc0", "xbc1", "xbc2", "xbc3", "xbc4", "xbc5",
+              "xbclr", "xbtrk", "xbfcl", "xbupd"])}* pin load: 0.5 pF per side
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 .control
