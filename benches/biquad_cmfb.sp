@@ -9,7 +9,7 @@ biquad_cmfb: CM loop gain and phase margin of both CMFB loops of the drawn biqua
 * pm_n<node>_<lo|hi>_deg and the worst as pm_deg (row biquad_cmfb_pm).
 * Around the cell, what the filter gives it, made of kit devices as in the leaves that make it:
 *   VBT  ota_in's tail diode, nfet_01v8 8/2, fed one I_B = 5 uA unit (here from the bench's IREF)
-*   ICP  dac6's output diode, pfet_01v8_lvt 16/2, carrying I_C = (63 + 27)/81 I_TUN (code 27)
+*   ICP  dac6's output diode, pfet_01v8_lvt 16/2, carrying I_C = (63 + 27)/75 I_TUN (code 27)
 *   VCM  VDD/2 from the bias ladder (gates only), here behind 50 kohm
 *   INP/INN  biquad 1's node 1 at rest: VDD/2 behind 100 kohm with 2 pF a side
 *   OUTP/OUTN  loaded by the next stage's input, biquad 3's Gm1 gates, 20 fF a side
@@ -39,8 +39,8 @@ ipr2 0 ko2 dc 0 ac {sel==2 ? iac : 0}
 .control
 set nm = ( n1 n2 )
 set lv = ( lo hi )
-* I_C = (63 + 27)/81 I_TUN at I_TUN = 0.1 uA and 5 uA
-set ics = ( 0.11111u 5.5556u )
+* I_C = (63 + 27)/75 I_TUN at I_TUN = 0.1 uA and 5 uA
+set ics = ( 0.12u 6u )
 foreach j 1 2
   alterparam ic=$ics[$j]
   foreach k 1 2

@@ -19,7 +19,11 @@ Method, as the datasheet gives it (one corner, one sample, in $SIGNOFF_DIR):
 Prints `name = number` figures only; exits non-zero when any simulation or measure fails.
 The logic's share of idd_1m is not in the figure yet (signoff/pending says so).
 
-usage: python3 benches/chain.py 200k|1m
+With --ref (command benches ref_200k, ref_1m: design review D10) only steps 1 and 2 run, and the
+figures are I_TUN, f_osc, the reference code and f0 at codes 27 and at the reference: the short
+bench on which the reference code's range is judged at every corner and over fixed seeds.
+
+usage: python3 benches/chain.py 200k|1m [--ref]
 """
 import math
 import os
@@ -249,7 +253,8 @@ set numdgt=10
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in TARGETS:
+    ref_only = argv[2:] == ["--ref"]
+    if len(argv) not in (2, 3) or argv[1] not in TARGETS or (len(argv) == 3 and not ref_only):
         print(__doc__, file=sys.stderr)
         return 2
     f_target = TARGETS[argv[1]]
@@ -274,6 +279,15 @@ def main(argv):
         if rest:
             centres.update(ac_centres(itun, rest, cpu, "near"))
         ref = min(centres, key=lambda c: abs(centres[c] - f_osc))
+        if ref_only:
+            print(f"itun_ua = {itun * 1e6:.4f}")
+            print(f"f_osc_khz = {f_osc / 1e3:.3f}")
+            print(f"ref_code = {ref}")
+            print(f"f0_ref_khz = {centres[ref] / 1e3:.3f}")
+            print(f"f0_c27_khz = {centres[27] / 1e3:.3f}")
+            print(f"f0_c27_over_fosc = {centres[27] / f_osc:.4f}")
+            print(f"cpu_s = {sum(cpu.values()):.1f}")
+            return 0
         # 3. the chain at the reference code
         period = 1 / f_osc
         t_meas0 = 0.5e-6 + SETTLE_PERIODS * period

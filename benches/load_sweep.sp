@@ -8,7 +8,7 @@ load_sweep: dac6 + filter at code 27, I_TUN 2 uA (about 1 MHz), pin load stepped
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/filter.spice
 .param code=27 itun=2u
-.param a_dac=1.11 ib=5u r1=100k co=2p
+.param a_dac=1.20 ib=5u r1=100k co=2p
 .csparam code={code} itun={itun} a_dac={a_dac} ib={ib} r1={r1} co={co}
 * supplies: one 0 V ammeter a block
 vdd vdd 0 {vdd}

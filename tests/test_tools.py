@@ -35,6 +35,15 @@ class McVerdict(unittest.TestCase):
     def test_200k_has_no_amplitude_row(self):
         self.assertEqual(mc.verdict("chain_200k", {"thd_dbc": -45.0, "ref_code": 30}), "met")
 
+    def test_ref_bench_tracking_budget_both_sides(self):
+        good = {"ref_code": 27, "f0_c27_over_fosc": 1.0}
+        for b in ("ref_1m", "ref_200k"):
+            self.assertEqual(mc.verdict(b, good), "met")
+            for bad in (0.79, 1.26):
+                v = mc.verdict(b, dict(good, f0_c27_over_fosc=bad))
+                self.assertTrue(v.startswith("missed") and "f0_c27_over_fosc" in v, (b, bad, v))
+            self.assertIn("no ref_code", mc.verdict(b, {"f0_c27_over_fosc": 1.0}))
+
 
 class CrossingsParse(unittest.TestCase):
     OUT = ("cmfb x_ff_hot_lv: pm_b1n1_lo_deg=79.1, pm_deg=67.36\n"

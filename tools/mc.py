@@ -33,6 +33,8 @@ COLUMNS = ["thd_dbc", "hd2_dbc", "hd3_dbc", "amp_mv", "itun_ua", "f_osc_khz", "r
 CHECKS = {
     "chain_1m": [("thd_dbc", None, -42.0), ("amp_mv", 80.0, 130.0), ("ref_code", 6, 57)],
     "chain_200k": [("thd_dbc", None, -42.0), ("ref_code", 6, 57)],
+    "ref_1m": [("ref_code", 6, 57), ("f0_c27_over_fosc", 0.80, 1.25)],
+    "ref_200k": [("ref_code", 6, 57), ("f0_c27_over_fosc", 0.80, 1.25)],
 }
 
 
@@ -52,6 +54,8 @@ def main():
     ap.add_argument("--benches", default="chain_1m,chain_200k")
     ap.add_argument("--corners", default="tt")
     ap.add_argument("--jobs", type=int, default=2, help="benches run at once")
+    ap.add_argument("--cores", type=int, default=0,
+                    help="cores each bench's signoff sim uses (signoff sim -j); default: the machine's cores / jobs")
     ap.add_argument("--out", default="build/mc")
     ap.add_argument("--doc", default="docs/mc.md")
     ap.add_argument("--render", action="store_true",
@@ -71,8 +75,10 @@ def main():
     procs = []
     for b, c in ([] if a.render else runs):
         log = open(os.path.join(ROOT, a.out, f"{b}_{c}.log"), "w")
-        procs.append(subprocess.Popen(["signoff", "sim", CONFIG, b, "--corner", c, "--samples",
-                                       str(a.samples), "--out", os.path.join(a.out, f"{b}_{c}")],
+        cores = a.cores or max(1, (os.cpu_count() or 8) // a.jobs)
+        procs.append(subprocess.Popen(["signoff", "sim", "-j", str(cores), CONFIG, b, "--corner", c,
+                                       "--samples", str(a.samples),
+                                       "--out", os.path.join(a.out, f"{b}_{c}")],
                                       cwd=ROOT, stdout=log, stderr=subprocess.STDOUT))
         while sum(p.poll() is None for p in procs) >= a.jobs:
             time.sleep(5)

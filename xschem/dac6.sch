@@ -4,14 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {dac6: binary-weighted 6-bit current DAC of eq. (4): I_C = a k I_TUN, k = 0.7 + 0.7 code/63, a = 1.11.
+T {dac6: binary-weighted 6-bit current DAC of eq. (4): I_C = a k I_TUN, k = 0.7 + 0.7 code/63, a = 1.20.
 ITUN_CP is sourced by the PMOS diode MPIN (the oscillator sinks I_TUN there); MPCP copies it into
-the NMOS diode array MND (81 units). The output branch holds 63 fixed units (k = 0.7) and 2^j units
+the NMOS diode array MND (75 units). The output branch holds 63 fixed units (k = 0.7) and 2^j units
 for bit j, each bit behind an NMOS switch driven by B0..B5 (CMOS, from kit buffers): I_C =
-(63 + code)/81 I_TUN = 1.11 (0.7 + 0.7 code/63) I_TUN. Every unit is a separate instance (vector
+(63 + code)/75 I_TUN = 1.20 (0.7 + 0.7 code/63) I_TUN (a = 1.20, not the plan's 1.11: with 81 units the
+reference code sat at 34, not 27, at 1 MHz at tt; docs/notes/filter-ref-code-centre.md). Every unit is a separate instance (vector
 names). I_C sinks from the PMOS diode MPC, whose gate ICP is the line of every OTA and CMFB tail.
 A cascode (MNCAS, biased by MPCB/MNCB1/MNCB2) holds the unit drains at the array's VDS.
-Current: 3 I_TUN + I_C = 8.2 uA at I_TUN = 2 uA, code 27.} -40 -760 0 0 0.3 0.3 {}
+Current: 3 I_TUN + I_C = 8.4 uA at I_TUN = 2 uA, code 27.} -40 -760 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=ITUN_CP}
@@ -34,18 +35,18 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=ITUN_CP}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l7 lab=VN}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l8 lab=VDD}
 T {1:1 copy of I_TUN into the NMOS array} 40 196 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MND[80:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MND[74:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l9 lab=VN}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=VN}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l12 lab=VSS}
-T {Diode array, 81 units W/L = 2/4: unit current I_TUN/81 (1.2 .. 62 nA, weak inversion); WL = 8 um2 for matching} 40 356 0 0 0.2 0.2 {}
+T {Diode array, 75 units W/L = 2/4: unit current I_TUN/75 (1.3 .. 67 nA, weak inversion); WL = 8 um2 for matching} 40 356 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MU[62:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l13 lab=DF}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=VN}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l16 lab=VSS}
-T {Fixed part, 63 units: k = 0.7 at code 0 (a k = 63/81 = 0.778)} 40 516 0 0 0.2 0.2 {}
+T {Fixed part, 63 units: k = 0.7 at code 0 (a k = 63/75 = 0.84)} 40 516 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MSF W=4 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l17 lab=CX}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=VDD}
@@ -63,7 +64,7 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l25 lab=CX}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l26 lab=B0}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l27 lab=DB0}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l28 lab=VSS}
-T {Bit 0 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 62 nA} 40 996 0 0 0.2 0.2 {}
+T {Bit 0 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 67 nA} 40 996 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MB1[1:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1090 0 1 {name=l29 lab=DB1}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l30 lab=VN}
@@ -75,7 +76,7 @@ C {devices/lab_pin.sym} 20 1250 0 1 {name=l33 lab=CX}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l34 lab=B1}
 C {devices/lab_pin.sym} 20 1310 0 1 {name=l35 lab=DB1}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l36 lab=VSS}
-T {Bit 1 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 62 nA} 40 1316 0 0 0.2 0.2 {}
+T {Bit 1 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 67 nA} 40 1316 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MB2[3:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l37 lab=DB2}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l38 lab=VN}
@@ -87,7 +88,7 @@ C {devices/lab_pin.sym} 520 130 0 1 {name=l41 lab=CX}
 C {devices/lab_pin.sym} 480 160 0 0 {name=l42 lab=B2}
 C {devices/lab_pin.sym} 520 190 0 1 {name=l43 lab=DB2}
 C {devices/lab_pin.sym} 520 160 0 1 {name=l44 lab=VSS}
-T {Bit 2 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 62 nA} 540 196 0 0 0.2 0.2 {}
+T {Bit 2 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 67 nA} 540 196 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 320 0 0 {name=MB3[7:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 290 0 1 {name=l45 lab=DB3}
 C {devices/lab_pin.sym} 480 320 0 0 {name=l46 lab=VN}
@@ -99,7 +100,7 @@ C {devices/lab_pin.sym} 520 450 0 1 {name=l49 lab=CX}
 C {devices/lab_pin.sym} 480 480 0 0 {name=l50 lab=B3}
 C {devices/lab_pin.sym} 520 510 0 1 {name=l51 lab=DB3}
 C {devices/lab_pin.sym} 520 480 0 1 {name=l52 lab=VSS}
-T {Bit 3 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 62 nA} 540 516 0 0 0.2 0.2 {}
+T {Bit 3 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 67 nA} 540 516 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 640 0 0 {name=MB4[15:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 610 0 1 {name=l53 lab=DB4}
 C {devices/lab_pin.sym} 480 640 0 0 {name=l54 lab=VN}
@@ -111,7 +112,7 @@ C {devices/lab_pin.sym} 520 770 0 1 {name=l57 lab=CX}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l58 lab=B4}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l59 lab=DB4}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l60 lab=VSS}
-T {Bit 4 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 62 nA} 540 836 0 0 0.2 0.2 {}
+T {Bit 4 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 67 nA} 540 836 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 960 0 0 {name=MB5[31:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l61 lab=DB5}
 C {devices/lab_pin.sym} 480 960 0 0 {name=l62 lab=VN}
@@ -123,31 +124,31 @@ C {devices/lab_pin.sym} 520 1090 0 1 {name=l65 lab=CX}
 C {devices/lab_pin.sym} 480 1120 0 0 {name=l66 lab=B5}
 C {devices/lab_pin.sym} 520 1150 0 1 {name=l67 lab=DB5}
 C {devices/lab_pin.sym} 520 1120 0 1 {name=l68 lab=VSS}
-T {Bit 5 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 62 nA} 540 1156 0 0 0.2 0.2 {}
+T {Bit 5 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 67 nA} 540 1156 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1280 0 0 {name=MPCB W=16 L=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 1250 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 480 1280 0 0 {name=l70 lab=ITUN_CP}
 C {devices/lab_pin.sym} 520 1310 0 1 {name=l71 lab=VCAS}
 C {devices/lab_pin.sym} 520 1280 0 1 {name=l72 lab=VDD}
 T {Second 1:1 copy of I_TUN: the cascode bias branch} 540 1316 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNCB1 W=40 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNCB1 W=37 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l73 lab=X1}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l74 lab=X1}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l76 lab=VSS}
-T {W/L = 40/1 ~ 81 units of 2/4 at I_TUN: VGS ~ that of the array, so CX sits near VN} 1040 36 0 0 0.2 0.2 {}
+T {W/L = 37/1 ~ 75 units of 2/4 at I_TUN: VGS ~ that of the array, so CX sits near VN} 1040 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 160 0 0 {name=MNCB2 W=20 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l77 lab=VCAS}
 C {devices/lab_pin.sym} 980 160 0 0 {name=l78 lab=VCAS}
 C {devices/lab_pin.sym} 1020 190 0 1 {name=l79 lab=X1}
 C {devices/lab_pin.sym} 1020 160 0 1 {name=l80 lab=VSS}
 T {Stacked diode: VCAS = VGS(CB1) + VGS(CB2)} 1040 196 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 320 0 0 {name=MNCAS W=24 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 320 0 0 {name=MNCAS W=26 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 290 0 1 {name=l81 lab=ICP}
 C {devices/lab_pin.sym} 980 320 0 0 {name=l82 lab=VCAS}
 C {devices/lab_pin.sym} 1020 350 0 1 {name=l83 lab=CX}
 C {devices/lab_pin.sym} 1020 320 0 1 {name=l84 lab=VSS}
-T {Output cascode, W/L = 24/1 (CB2 x 1.2 for I_C ~ 1.1 I_TUN): holds the unit drains at ~VN, the array's own VDS, so DIBL in weak inversion cancels (without it I_C read 18 % high)} 1040 356 0 0 0.2 0.2 {}
+T {Output cascode, W/L = 26/1 (CB2 x 1.3 for I_C ~ 1.2 I_TUN): holds the unit drains at ~VN, the array's own VDS, so DIBL in weak inversion cancels (without it I_C read 18 % high)} 1040 356 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 480 0 0 {name=MPC W=16 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 450 0 1 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 980 480 0 0 {name=l86 lab=ICP}

@@ -48,7 +48,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RS W=0.69 L=151 mult=1 model=re
 C {devices/lab_pin.sym} 0 610 0 1 {name=l17 lab=S1}
 C {devices/lab_pin.sym} 0 670 0 1 {name=l18 lab=S2}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l19 lab=VSS}
-T {R_S, W/L = 0.69/151 res_high_po (~72 kohm): with 2/gm of M1/M2 (~14 kohm) and the translinear and mirror errors the filter centres at eq. (5) at tt, code 27 (Gm = 8.0 uS at I_C = 2.22 uA, eq. 2 gives 8.9 uS for 100 kohm); R_S tracks R1 of the oscillator (eq. 5)} 40 676 0 0 0.2 0.2 {}
+T {R_S, W/L = 0.69/151 res_high_po (~72 kohm): with 2/gm of M1/M2 (~14 kohm) and the translinear and mirror errors Gm = 8.0 uS at I_C = 2.22 uA (eq. 2 gives 8.9 uS for 100 kohm); with dac6 at a = 1.20 the reference code at 1 MHz, tt, is 27 (docs/notes/filter-ref-code-centre.md); R_S tracks R1 of the oscillator (eq. 5)} 40 676 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RY W=0.69 L=46 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l21 lab=Y}
