@@ -114,7 +114,8 @@ Missed figures are in bold. Wall time of each bench's run (minutes, the runs sha
 What stands open is in `signoff/pending`, each with its best figure: osc_irregular at ff_hot
 (runt tone periods that follow the simulator's time step, docs/notes/osc-latch-timestep.md),
 ota_hd2 (the OTA's HD2 under mismatch, D9), pkdet_offset_mc (the detector over 20 seeds, D4), the
-reference code at ff_hot (D10), and the rows of the model, the logic bench and the flow, which are
+reference code over seeds (D10: inside 6 .. 57 at every corner and over the seeds at tt, not over
+the seeds at ff_hot; one 200 kHz seed gives no value), and the rows of the model, the logic bench and the flow, which are
 not built. The design review's findings D1-D10 and what shows each: `docs/review.md`; the
 crossings: `docs/crossings.md`; the chain over mismatch seeds: `docs/mc.md`.
 

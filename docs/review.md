@@ -48,9 +48,9 @@ clean-clone CI run's figures.
 | D2 | the amplitude window spent by the supply | the triangle's height 2 I_B R_U from the oscillator's own string (no longer 0.2 VDD); amp_1m at every corner; amp over seeds in `make mc` | the height no longer follows VDD. amp_1m (chain_1m) 114.2 / 103.8 / 103.6 mV at tt / ss_cold / ff_hot (run S; limits 80 .. 130: 24, 24 and 26 mV from the nearer limit), against 110.1 / 81.3 / 129.9 in run D. Over seeds: `make mc`, docs/mc.md |
 | D3 | a phase margin taken on a railed amplifier | `vi_loop` prints vi_a1_rail_mv and vi_a2_rail_mv and no margin when either is negative (rows vi_a1_rail, vi_a2_rail); vi_conv's second amplifier now a common-source stage (docs/notes/osc-vi-headroom.md) | vi_a1_rail 369.7 / 211.9 / 402.6 mV, vi_a2_rail 509.6 / 494.9 / 427.6 mV, vi_pm 81.7 / 76.9 / 83.9 deg (tt / ss_cold / ff_hot; tree of 07:00, run S the same); a deck with the amplifier starved read -151.6 mV, no margin, exit 1 |
 | D4 | the detector's decision not a ratio; mismatch swamps it | pkdet redesigned: the hold stored through the comparison's own path, delta a MIM ratio (docs/notes/pkdet-ratio-by-capacitance.md); rows pkdet_offset (every corner) and pkdet_offset_mc (20 fixed seeds; signoff run judges seeds at typical) | met at nominal at every corner (offset_over_delta 0.080 / 0.079 / 0.116, delta 5.2 .. 5.4 %, droop 0.005 / 0.005 / 0.031 V/s; pkdet_hit 0 at every corner); not over 20 seeds (tt worst of 19 0.434 and one seed with no figure, .ci/run at 1a76690; ss_cold 12 of 20 with no figure by signoff sim: the update does not settle against the comparators' offsets; ff_hot worst of 19 0.408): on `signoff/pending` with 20 attempts recorded |
-| D5 | the oscillator's common-mode trim runs out at -40 C | `osc_hold` (row osc_hold_drift), which also prints the trim's position in its range; `osc_cm` (row osc_cm_pm) | osc_hold_drift -0.14 / -0.26 / 0.19 % (tree of 07:00; run S -0.26 worst), over 10 seeds at tt -0.84 .. 1.00 % (trim 7.8 .. 13.6 % of I_chg against a top of ~20 %); osc_cm_pm 74.0 / 75.1 / 72.5 deg (run S worst 72.5). The 10-seed run is not in CI (130 s a run at every corner): `signoff/pending`, mismatch. The wider trim moved f_osc per uA at ff_hot (D10) |
+| D5 | the oscillator's common-mode trim runs out at -40 C | `osc_hold` (row osc_hold_drift), which also prints the trim's position in its range; `osc_cm` (row osc_cm_pm) | osc_hold_drift -0.14 / -0.26 / 0.19 % (tree of 07:00; run S -0.26 worst), over 10 seeds at tt -0.84 .. 1.00 % (trim 7.8 .. 13.6 % of I_chg against a top of ~20 %); osc_cm_pm 74.0 / 75.1 / 72.5 deg (run S worst 72.5). The 10-seed run is in CI as row osc_hold_drift_mc (seeds judged at typical). The wider trim moved f_osc per uA at ff_hot (D10) |
 | D6 | CI's cost | trims on bias and oscillator alone and the AC sweeps in one ngspice run (the code through the kit buffers) (`benches/chain.py`: chain_1m at tt 115 .. 135 s of CPU against 210 s before, tree of 2026-12-23); faults aimed at short benches (cmfb_line_cap_typo on cmfb; the layout's on LVS); mismatch on short benches (ota_lin, filter_ac, pkdet_droop, osc_hold); the README's CPU table (`make cpu`) | chain_1m at tt 115 .. 135 s of CPU (trims 11 s, AC 20 s, transient 85 .. 98 s) against 210 s with the whole core in every step, tree of 2026-12-23. CI on a clean clone with an empty HOME: 23.5 min wall at 1a76690 (136.7 min of CPU) and 24.3 min at a132914 (130.7 min of CPU), 129 passed, 0 failed each, under the 30 min aim (run S, beside two design runs: 40.7 min). Per bench: the README's CPU table (`make cpu`) |
 | D7 | `make sim` fails on a fresh machine | `make deps` (tools/deps.sh: numpy, matplotlib, pip then Debian's package) run by `make sim` and `.ci/run` | `make sim` on a clean clone at 1a76690 with an empty HOME, on a machine without matplotlib: `make deps` installed it, the whole bench ran (13.1 min wall) and the plot was written (THD -53.12 dBc, 110.1 mV; docs/plots/whole_tt.png is that record's plot) |
 | D8 | margins that one more condition would cross | `make crossings` (crossings/crossings.toml: five crossings; docs/crossings.md); ota_in's tails on their own 32/2 line and a 24/0.5 pair (docs/notes/filter-ota-in-tail-margin.md) | ota_in_tail 20.7 mV at ss_cold (.ci/run at a132914) and 39.9 at x_ss_cold_lv (was 27 at ss_cold, -16 after the threshold change); osc_start at x_ss_hot_lv 3.87 us (was 4.89 against 5). `make crossings` (docs/crossings.md) met every row at the five crossings except filter_track 1.251 and ota_hd3 -57.0 dBc at x_ss_rc_low, osc_hold_drift 2.90 % at x_ss_hot_lv and osc_span_low (no value) at x_ff_rc_high: listed on `signoff/pending` (crossings), not mended |
 | D9 | mismatch brings back the even harmonics | `ota_lin` prints hd2_dbc; row ota_hd2 (<= -60 dBc over 10 seeds): the OTA's translinear loop P1-P4 makes it (docs/notes/filter-ota-hd2-mismatch.md, four attempts); `make mc` records the chain's HD2 | ota_hd2 over 10 seeds: worst -45.4 dBc at tt (.ci/run at 1a76690), -44.6 at ss_cold and -47.1 at ff_hot (signoff sim, tree of 05:55), 5 of 10 outside at each: on `signoff/pending` after four attempts; `make mc` at tt (stopped part-way, docs/mc.md): chain_1m HD2 -47.9 .. -62.4 dBc with THD -46.7 .. -51.4 over 7 seeds; chain_200k THD up to -40.5 dBc (HD2 -40.7), over the -42 row |
-| D10 | mismatch moves f0 against f_osc | rows filter_track (every corner) and filter_track_mc (10 fixed seeds, the filter's side); `make mc` (reference code over seeds) | the filter's side holds: over 10 seeds 1.001 .. 1.049 at tt (.ci/run at 1a76690), 0.878 .. 0.932 at ss_cold and 1.012 .. 1.049 at ff_hot (signoff sim, tree of 05:55). The oscillator's does not: f_high over 6 seeds at tt sigma 8 % (tree of 05:00); chain_1m's reference code 34 / 40 / 58 (run S): ff_hot outside 6 .. 57 since the wider common-mode trim. On `signoff/pending` (ref_code_range) |
+| D10 | mismatch moves f0 against f_osc | rows filter_track and filter_track_mc (the filter's side, 10 fixed seeds); ref_1m and ref_200k (`benches/chain.py --ref`: the chains' I_TUN trim and AC sweeps alone) with rows ref_code_1m, ref_code_200k (6 .. 57, every corner), ref_code_1m_mc, ref_code_200k_mc (10 fixed seeds) and track_1m, track_200k (f0 at code 27 over f_osc, x0.80 .. x1.25, every corner); `make mc` | The reference code sat at 34 at 1 MHz, tt, not 27: the filter does not follow R_S C over the corners as the oscillator follows R1 C_o (the OTA's 2/gm beside R_S). dac6's a raised to 1.20 (81 -> 75 diode units) centres it: ref_1m 27 / 33 / 49, ref_200k 13 / 20 / 38 (tt / ss_cold / ff_hot), f0 at code 27 over f_osc 1.001 / 0.947 / 0.821 and 1.163 / 1.074 / 0.904; chain rows met at the three corners (signoff sim, tree of 2026-12-23 10:00, docs/notes/filter-ref-code-centre.md). Over 10 seeds at tt: 23 .. 41 at 1 MHz; at 200 kHz 9 .. 28 on 9 seeds and one seed without a value (the simulator's latch effect, D1). By signoff sim at ff_hot, 1 MHz, 40 .. 63 (two seeds over 57): on `signoff/pending` (ref_code_range), four attempts in the note |
