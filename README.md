@@ -39,13 +39,13 @@ the DAC code, so no one aligns it.
 ![The whole generator from power-up at tt: the sine at the reset code, START at 20 us, the
 search's first steps; below, the spectrum of the 8 periods before START](docs/plots/whole_tt.png)
 
-`docs/plots/whole_tt.png`: made by `tools/plot_sine.py` from the `whole` bench's record at tt of
-`make sim` on a clean clone at commit 1a76690 with an empty HOME (13.1 min wall; `make deps`
-installed matplotlib, which the machine lacked), schematic with biquad 2 extracted: THD -53.12 dBc,
-110.1 mV, 6 code steps in the record. `make sim` makes the same plot in build/sim/.
+`docs/plots/whole_tt.png`: made by `tools/plot_sine.py` from the `whole` bench's record at tt of the
+signoff run of `.ci/run` on a clean clone at commit 7d22271, schematic with biquad 2 extracted: THD
+-52.57 dBc, 117.3 mV, 6 code steps in the record. `make sim` makes the same plot in build/sim/ (run on a
+clean clone with an empty HOME at commit 1a76690: 13.1 min wall, `make deps` installed matplotlib).
 
 <!-- results: begin (written by tools/summary.py from the last signoff run; do not edit) -->
-From `signoff run signoff/bident_sine.toml` at commit a132914 (.ci/run on a clean clone, empty HOME: 129 passed, 0 failed, 24.3 min), 2026-12-23 08:06 UTC: xschem netlists of the leaves and kit models; biquad 2 of the filter from its extracted layout (capacitance only) wherever a bench holds the filter, as the netlist column says. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
+From `signoff run signoff/bident_sine.toml` at commit 7d22271 (.ci/run on a clean clone, empty HOME: 130 passed, 0 failed, 29.3 min), 2026-12-23 12:36 UTC: xschem netlists of the leaves and kit models; biquad 2 of the filter from its extracted layout (capacitance only) wherever a bench holds the filter, as the netlist column says. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -53,16 +53,16 @@ From `signoff run signoff/bident_sine.toml` at commit a132914 (.ci/run on a clea
 | osc_span_high | >= 1000 | 2520 | 1850 | 3320 | kHz | schematic | met |
 | osc_2m | >= 2000 | 2520 |  |  | kHz | schematic | met (stretch) |
 | osc_start | <= 5 | 3.584 | 4.358 | 2.729 | us | schematic | met |
-| thd_200k | <= -42 | -52.64 | -49.59 | -51.25 | dBc | schematic, biquad 2 extracted | met |
-| thd_200k_tt | <= -50 | -52.64 |  |  | dBc | schematic, biquad 2 extracted | met (stretch) |
-| thd_1m | <= -42 | -52.19 | -49.12 | -51.86 | dBc | schematic, biquad 2 extracted | met |
-| amp_1m | >= 80 and <= 130 | 114.1 | 103.8 | 103.8 | mV | schematic, biquad 2 extracted | met |
-| idd_1m | <= 380 | 280.8 |  |  | uA | schematic, biquad 2 extracted | met |
-| cmfb_pm | >= 55 | 58.92 | 66.28 | 59.31 | deg | schematic, biquad 2 extracted | met |
+| thd_200k | <= -42 | -52.63 | -49.71 | -51.54 | dBc | schematic, biquad 2 extracted | met |
+| thd_200k_tt | <= -50 | -52.63 |  |  | dBc | schematic, biquad 2 extracted | met (stretch) |
+| thd_1m | <= -42 | -52.09 | -48.86 | -51.82 | dBc | schematic, biquad 2 extracted | met |
+| amp_1m | >= 80 and <= 130 | 114.2 | 103.8 | 103.9 | mV | schematic, biquad 2 extracted | met |
+| idd_1m | <= 380 | 280.9 |  |  | uA | schematic, biquad 2 extracted | met |
+| cmfb_pm | >= 55 | 58.49 | 66.65 | 58.77 | deg | schematic, biquad 2 extracted | met |
 | osc_cm_pm | >= 55 | 74.04 | 75.13 | 72.47 | deg | schematic | met |
 | vi_pm | >= 55 | 81.68 | 76.87 | 83.87 | deg | schematic | met |
-| main_tt | <= -42 | -53.12 |  |  | dBc | schematic, biquad 2 extracted | met |
-| main | >= 50 | 110.1 | 91.45 | 53.73 | mV | schematic, biquad 2 extracted | met |
+| main_tt | <= -42 | -52.57 |  |  | dBc | schematic, biquad 2 extracted | met |
+| main | >= 50 | 117.3 | 100.5 | 70.83 | mV | schematic, biquad 2 extracted | met |
 | main_logic | >= 3 | 6 | 5 | 8 | codes | schematic, biquad 2 extracted | met |
 | search | <= 1 | no bench | no bench | no bench | codes |  | no bench |
 | model_amp | <= 1 | no bench |  |  | dB |  | no bench |
@@ -72,17 +72,24 @@ From `signoff run signoff/bident_sine.toml` at commit a132914 (.ci/run on a clea
 | flow_setup | >= 0 | no bench |  |  | ns |  | no bench |
 | flow_hold | >= 0 | no bench |  |  | ns |  | no bench |
 | osc_hold_drift | >= -2 and <= 2 | -0.1376 | -0.261 | 0.1938 | % | schematic | met |
-| ota_in_tail | >= 0 | 172.3 | 20.73 | 323.5 | mV | schematic | met |
-| ota_in_pair | >= 0 | 607.2 | 400.6 | 876.2 | mV | schematic | met |
+| osc_hold_drift_mc | >= -2 and <= 2 | -0.1376 [10 seeds: -0.844 .. 1.004] |  |  | % | schematic | met |
+| ota_in_tail | >= 0 | 172.3 | 20.74 | 323.5 | mV | schematic | met |
+| ota_in_pair | >= 0 | 607.4 | 401 | 875.9 | mV | schematic | met |
 | ota_hd3 | <= -58 | -61.52 | -58.91 | -59.54 | dBc | schematic | met |
 | ota_hd2 | <= -60 | -195.7 [10 seeds: -76.63 .. -45.43; 5 outside] |  |  | dBc | schematic | missed |
-| filter_track | >= 0.8 and <= 1.25 | 0.9969 | 0.8739 | 1.007 |  | schematic, biquad 2 extracted | met |
-| filter_track_mc | >= 0.8 and <= 1.25 | 0.9969 [10 seeds: 1.001 .. 1.049] |  |  |  | schematic, biquad 2 extracted | met |
+| filter_track | >= 0.8 and <= 1.25 | 0.987 | 0.867 | 0.998 |  | schematic, biquad 2 extracted | met |
+| filter_track_mc | >= 0.8 and <= 1.25 | 0.987 [10 seeds: 0.9412 .. 1.056] |  |  |  | schematic, biquad 2 extracted | met |
+| ref_code_200k | >= 6 and <= 57 | 13 | 20 | 38 |  | schematic, biquad 2 extracted | met |
+| ref_code_200k_mc | >= 6 and <= 57 | 13 [10 seeds: 9 .. 28; 1 no value] |  |  |  | schematic, biquad 2 extracted | missed, no value |
+| ref_code_1m | >= 6 and <= 57 | 27 | 33 | 49 |  | schematic, biquad 2 extracted | met |
+| ref_code_1m_mc | >= 6 and <= 57 | 27 [10 seeds: 23 .. 41] |  |  |  | schematic, biquad 2 extracted | met |
+| track_200k | >= 0.8 and <= 1.25 | 1.163 | 1.074 | 0.9041 |  | schematic, biquad 2 extracted | met |
+| track_1m | >= 0.8 and <= 1.25 | 1.001 | 0.9471 | 0.8209 |  | schematic, biquad 2 extracted | met |
 | pkdet_hit | <= 0 | 0 | 0 | 0 |  | schematic | met |
 | pkdet_droop | <= 0.3 | 0.004976 | 0.004768 | 0.03055 | V/s | schematic | met |
 | pkdet_offset | <= 0.5 | 0.07975 | 0.07881 | 0.1161 |  | schematic | met |
 | pkdet_offset_mc | <= 0.5 | 0.07975 [20 seeds: 1.173e-10 .. 0.4336; 1 no value] |  |  |  | schematic | missed, no value |
-| osc_irregular | <= 0 | 0 | 0 | **22** |  | schematic | missed |
+| osc_irregular | <= 0 | 0 | 0 | **5** |  | schematic | missed |
 | vi_a1_rail | >= 0 | 369.7 | 211.9 | 402.6 | mV | schematic | met |
 | vi_a2_rail | >= 0 | 509.6 | 494.9 | 427.6 | mV | schematic | met |
 | bias_start | <= 1 | 0.15 | 0.35 | 0.05 | us | schematic | met |
@@ -91,23 +98,25 @@ Missed figures are in bold. Wall time of each bench's run (minutes, the runs sha
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| osc_span | 0.9 | 0.8 | 0.8 |
-| osc_start | 0.2 | 0.3 | 0.2 |
-| osc_cm | 0.1 | 0.1 | 0.1 |
+| osc_span | 0.6 | 0.6 | 0.7 |
+| osc_start | 0.2 | 0.2 | 0.2 |
+| osc_cm | 0.0 | 0.1 | 0.1 |
 | vi_loop | 0.0 | 0.0 | 0.0 |
-| osc_hold | 3.0 | 2.5 | 2.7 |
-| cmfb | 1.4 | 2.3 | 1.3 |
-| filter_ac | 0.2 | 0.3 | 0.2 |
+| osc_hold | 2.3 | 2.1 | 2.3 |
+| cmfb | 1.2 | 1.3 | 1.1 |
+| filter_ac | 0.3 | 0.3 | 0.2 |
 | load_sweep | no row: not run | no row: not run | no row: not run |
 | ota_lin | 0.0 | 0.0 | 0.0 |
-| ota_in_tri | 0.9 | 0.8 | 0.9 |
-| pkdet_step | 1.5 | 1.2 | 1.3 |
-| pkdet_droop | 0.9 | 1.0 | 0.9 |
+| ota_in_tri | 0.8 | 0.8 | 0.9 |
+| pkdet_step | 1.4 | 1.4 | 1.3 |
+| pkdet_droop | 0.8 | 0.8 | 0.8 |
 | logic_smoke | no row: not run | no row: not run | no row: not run |
-| chain_200k | 4.7 | 4.1 | 5.2 |
-| chain_1m | 4.2 | 4.7 | 4.7 |
-| whole | 14.2 | 12.5 | 17.3 |
-| osc_reg | 8.6 | 8.3 | 9.1 |
+| chain_200k | 3.2 | 2.7 | 4.0 |
+| chain_1m | 2.6 | 3.2 | 3.4 |
+| ref_200k | 0.9 | 0.8 | 1.4 |
+| ref_1m | 0.8 | 1.4 | 1.7 |
+| whole | 12.6 | 11.8 | 16.8 |
+| osc_reg | 7.6 | 7.2 | 8.0 |
 | bias_startup | 0.0 | 0.0 | 0.0 |
 <!-- results: end -->
 
@@ -136,17 +145,17 @@ simulates biquad 2 extracted, biquads 1 and 3 from their schematics. The PNG is 
 `layout/plot.py` from the GDS that `make layout` writes. Design notes: `docs/notes/layout-*.md`.
 
 <!-- results biquad: begin (written by tools/summary.py from the last signoff run; do not edit) -->
-From `signoff run signoff/biquad.toml` at commit a132914 (.ci/run on a clean clone), 2026-12-23 08:06 UTC: the drawn cell's extracted layout (Magic, capacitance only) and kit models. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
+From `signoff run signoff/biquad.toml` at commit 7d22271 (the same .ci/run), 2026-12-23 12:37 UTC: the drawn cell's extracted layout (Magic, capacitance only) and kit models. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
-| biquad_cmfb_pm | >= 55 | 56.69 | 64.66 | 56.83 | deg | extracted layout | met |
+| biquad_cmfb_pm | >= 55 | 56.03 | 64.89 | 56.03 | deg | extracted layout | met |
 
 Missed figures are in bold. Wall time of each bench's run (minutes, the runs sharing 8 cores, so longer than the CPU time of a run alone):
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| biquad_cmfb | 0.2 | 0.2 | 0.2 |
+| biquad_cmfb | 0.2 | 0.3 | 0.2 |
 <!-- results biquad: end -->
 
 ## CPU per bench
