@@ -8,6 +8,9 @@
 #   make cpu       each bench's CPU time at typical against its budget, into the README
 #   make mc        chain_1m and chain_200k at typical over 10 fixed mismatch seeds (docs/mc.md)
 #   make results   signoff run, then the README's results table (make summary: the table alone)
+#   make flow      the logic (rtl/cal_ctrl.sv) through the stock OpenROAD flow, sky130hd (flow/)
+#   make logic-tb  the logic's self-checking Icarus bench around the real-number model (model/)
+#   make datasheet docs/datasheet.md and its spectrum plot from the last signoff run (make results)
 #   make bench B=osc_span [C=tt]   one bench at one corner while designing
 #   make clean
 SHELL    := /bin/bash
@@ -21,7 +24,7 @@ B ?= osc_span
 C ?= tt
 
 .PHONY: netlist sim test bench clean rtl-build rtl-test typical slow fast corner results summary load-sweep layout \
-        crossings mc deps cpu
+        crossings mc deps cpu logic-tb datasheet
 
 netlist: $(NETLISTS)
 
@@ -105,6 +108,17 @@ clean:
 
 # The logic's make fragment (Icarus benches, synthesis check, the d_cosim build for ngspice).
 -include rtl/Makefile.inc
+# The logic's stock OpenROAD flow (make flow).
+-include flow/Makefile.inc
+
+# The logic's bench around the model: every case with its result, failures and x_outputs.
+logic-tb:
+	env -u SIGNOFF_DIR $(PYTHON) tests/logic/run_logic_tb.py
+
+# The datasheet from the last signoff run (make results): docs/datasheet.md and
+# docs/plots/spectrum_1m.png, by tools/datasheet.py (the run's commit from its .commit stamp).
+datasheet: deps
+	$(PYTHON) tools/datasheet.py --plot
 
 # What CI runs (.ci/run calls it): leaves netlisted, the logic built, then tests/run.py, which
 # runs the measurement tests, the logic's benches and `signoff run` on each configuration,

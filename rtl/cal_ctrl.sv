@@ -114,9 +114,12 @@ module cal_ctrl (
             lo_up <= 6'd0; hi_up <= 6'd0; lo_dn <= 6'd0; hi_dn <= 6'd0;
             any_up <= 1'b0; any_dn <= 1'b0;
         end else begin
-            // acknowledge every request; a request starts a search only when none runs
-            if (req_now) ack <= 1'b1;
-            else         ack <= 1'b0;
+            // acknowledge a request once it is taken: it starts a search (idle or after DONE) or is
+            // ignored (a search runs). On a CAPSEL edge it waits a cycle: acknowledged there, a START
+            // that lands on the edge (or on the first edge after reset with CAPSEL = 1, since cap_s
+            // resets to 0) would be cleared without a search (docs/notes/logic-start-lost-capsel-reset.md)
+            if (req_now && !ack && !cap_edge) ack <= 1'b1;
+            else if (!req_now)                ack <= 1'b0;
             // watchdog: counts CLK cycles without a tone tick while a search runs
             if (!busy || tick) wd <= 12'd0;
             else if (wd != WD_LIMIT) wd <= wd + 12'd1;

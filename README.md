@@ -172,21 +172,26 @@ Missed figures are in bold. Wall time of each bench's run (minutes, the runs sha
 one bench at one corner while designing. Outside CI: `make crossings` (the short benches and
 chain_1m at the crossings of crossings/crossings.toml, into docs/crossings.md), `make mc` (chain_1m
 and chain_200k over 10 fixed mismatch seeds, into docs/mc.md), `make cpu` (the table above).
+`make logic-tb` runs the logic's bench around the real-number model (model/), `make flow` the
+logic through the stock OpenROAD flow (flow/, `$FLOW_HOME`), `make datasheet` writes
+docs/datasheet.md from the last signoff run; both benches are also in the signoff run.
 
 The project needs these tools on PATH: `signoff` (the sign-off: `signoff run
 signoff/bident_sine.toml` judges every row of the specification; its last line SIGNOFF PASS alone
 means signed off, and SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`), ngspice 45 (with XSPICE d_cosim and Icarus's ivlng), xschem, Icarus
-Verilog, Yosys, and the SKY130A kit under `$PDK_ROOT`. Python 3 with numpy runs the
+Verilog, Yosys, OpenROAD with the stock OpenROAD-flow-scripts flow in `$FLOW_HOME`, and the
+SKY130A kit under `$PDK_ROOT`. Python 3 with numpy runs the
 measurements and matplotlib draws the plots; `make deps` (run by `make sim` and by CI) installs
 them where they are missing.
 
 ## Layout of the project
 
 `xschem/` leaf cells · `spice/` levels above, and biquad2's schematic · `layout/` the Magic script of
-biquad 2 and its plot · `rtl/` cal_ctrl · `benches/` decks and command benches (`benches/lib/` the
+biquad 2 and its plot · `rtl/` cal_ctrl · `model/` the real-number model · `flow/` the logic's
+OpenROAD flow · `benches/` decks and command benches (`benches/lib/` the
 measurements) · `signoff/` configurations (bident_sine, biquad), locked limits copies, pending list ·
 `crossings/` the crossings' configuration (outside CI) · `tools/` the record and table writers
 (summary, crossings, mc, cpu, plots) · `tests/` measurement tests, `tests/cases/`, `tests/fixtures/`,
-`tests/faults/` · `docs/` design review table, crossings and mismatch records, design notes, plots ·
+`tests/faults/`, `tests/logic/` the logic's bench · `docs/` datasheet, design review table, crossings and mismatch records, design notes, plots ·
 `Makefile` · `.ci/run`.
