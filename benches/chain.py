@@ -252,6 +252,16 @@ set numdgt=10
     return out
 
 
+def print_reference(itun, f_osc, ref, centres):
+    """Steps 1 and 2's figures: I_TUN, f_osc, the reference code, f0 there and at code 27."""
+    print(f"itun_ua = {itun * 1e6:.4f}")
+    print(f"f_osc_khz = {f_osc / 1e3:.3f}")
+    print(f"ref_code = {ref}")
+    print(f"f0_ref_khz = {centres[ref] / 1e3:.3f}")
+    print(f"f0_c27_khz = {centres[27] / 1e3:.3f}")
+    print(f"f0_c27_over_fosc = {centres[27] / f_osc:.4f}")
+
+
 def main(argv):
     ref_only = argv[2:] == ["--ref"]
     if len(argv) not in (2, 3) or argv[1] not in TARGETS or (len(argv) == 3 and not ref_only):
@@ -280,12 +290,7 @@ def main(argv):
             centres.update(ac_centres(itun, rest, cpu, "near"))
         ref = min(centres, key=lambda c: abs(centres[c] - f_osc))
         if ref_only:
-            print(f"itun_ua = {itun * 1e6:.4f}")
-            print(f"f_osc_khz = {f_osc / 1e3:.3f}")
-            print(f"ref_code = {ref}")
-            print(f"f0_ref_khz = {centres[ref] / 1e3:.3f}")
-            print(f"f0_c27_khz = {centres[27] / 1e3:.3f}")
-            print(f"f0_c27_over_fosc = {centres[27] / f_osc:.4f}")
+            print_reference(itun, f_osc, ref, centres)
             print(f"cpu_s = {sum(cpu.values()):.1f}")
             return 0
         # 3. the chain at the reference code
@@ -314,12 +319,7 @@ wrdata chain.txt v(outp) v(outn) i(vdd_bias) i(vdd_osc) i(vdd_dac) i(vdd_filt) i
     except (BenchError, spectrum.MeasureError, KeyError) as e:
         print(f"chain: {e}", file=sys.stderr)
         return 1
-    print(f"itun_ua = {itun * 1e6:.4f}")
-    print(f"f_osc_khz = {f_osc / 1e3:.3f}")
-    print(f"ref_code = {ref}")
-    print(f"f0_ref_khz = {centres[ref] / 1e3:.3f}")
-    print(f"f0_c27_khz = {centres[27] / 1e3:.3f}")
-    print(f"f0_c27_over_fosc = {centres[27] / f_osc:.4f}")
+    print_reference(itun, f_osc, ref, centres)
     print(f"thd_dbc = {r['thd_dbc']:.2f}")
     print(f"hd2_dbc = {r['hd2_dbc']:.2f}")
     print(f"hd3_dbc = {r['hd3_dbc']:.2f}")
