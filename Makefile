@@ -23,7 +23,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt
 B ?= osc_span
 C ?= tt
 
-.PHONY: netlist sim test bench clean rtl-build rtl-test typical slow fast corner results summary load-sweep layout \
+.PHONY: search-plot netlist sim test bench clean rtl-build rtl-test typical slow fast corner results summary load-sweep layout \
         crossings mc deps cpu logic-tb datasheet
 
 netlist: $(NETLISTS)
@@ -119,6 +119,23 @@ logic-tb:
 # docs/plots/spectrum_1m.png, by tools/datasheet.py (the run's commit from its .commit stamp).
 datasheet: deps
 	$(PYTHON) tools/datasheet.py --plot
+
+# The search's trace on the model for the datasheet (docs/plots/search_trace_1m.png), from a
+# model_search run folder at tt (RUN = its folder, holding model_1m.txt and command.log), e.g.
+#   signoff sim signoff/bident_sine.toml model_search --corner tt --samples 0 --out build/ms
+#   make search-plot RUN=build/ms/spec/model_search/tt
+search-plot: deps
+	@test -n "$(RUN)" && test -s "$(RUN)/model_1m.txt" || { echo "search-plot: RUN=<model_search run folder> with model_1m.txt"; exit 1; }
+	mkdir -p build/search
+	iverilog -g2012 -I model -o build/search/tb.vvp benches/model_search_tb.sv model/osc_model.sv \
+	  model/filter_model.sv model/pkdet_model.sv rtl/cal_ctrl.sv
+	vvp -n build/search/tb.vvp +model_params=$(RUN)/model_1m.txt +mode=search +itun=1.850000 \
+	  +trace=build/search/trace_1m.txt > build/search/search_1m.log
+	$(PYTHON) tools/plot_search.py build/search/trace_1m.txt \
+	  --ref $$(sed -n 's/^ref_code_1m = //p' $(RUN)/command.log) \
+	  --found $$(sed -n 's/^code = //p' build/search/search_1m.log) \
+	  --source "model, parameters from model_search at tt ($(RUN)/model_1m.txt, $$(git rev-parse --short HEAD))" \
+	  --out docs/plots/search_trace_1m.png
 
 # What CI runs (.ci/run calls it): leaves netlisted, the logic built, then tests/run.py, which
 # runs the measurement tests, the logic's benches and `signoff run` on each configuration,

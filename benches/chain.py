@@ -1,4 +1,4 @@
-"""Command bench chain_200k / chain_1m: the generator after calibration, reference code held.
+"""Command benches chain_100k, _200k, _500k, _1m: the generator after calibration, reference code held.
 
 Method, as the datasheet gives it (one corner, one sample, in $SIGNOFF_DIR):
   1. Set I_TUN near the target: an oscillator transient at I_TUN = f / (0.5 MHz/uA), a second
@@ -23,7 +23,12 @@ With --ref (command benches ref_200k, ref_1m: design review D10) only steps 1 an
 figures are I_TUN, f_osc, the reference code and f0 at codes 27 and at the reference: the short
 bench on which the reference code's range is judged at every corner and over fixed seeds.
 
-usage: python3 benches/chain.py 200k|1m [--ref]
+With --code N (command benches chain_*_c32: the datasheet's THD at mid-code) steps 1 and 2 run
+as above and print the reference code, then step 3 holds code N in its place; the figures gain
+`code = N` and f0 at code N (f0_code_khz, from the same AC run as the codes near the estimate,
+which does not take part in choosing the reference code).
+
+usage: python3 benches/chain.py 100k|200k|500k|1m [--ref | --code N]
 """
 import math
 import os
@@ -37,7 +42,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "lib"))
 import spectrum  # noqa: E402
 
-TARGETS = {"200k": 200e3, "1m": 1e6}
+TARGETS = {"100k": 100e3, "200k": 200e3, "500k": 500e3, "1m": 1e6}
 HZ_PER_AMP = 0.5e12          # eq. (1): f_osc = I_TUN / (2 I_B R1 C_o), 0.5 MHz/uA
 SETTLE_PERIODS = 14          # oscillator start (< 5 us at 1 MHz) plus 3 biquads, 2Q/w0 each
 MEASURE_PERIODS = 8
@@ -262,12 +267,29 @@ def print_reference(itun, f_osc, ref, centres):
     print(f"f0_c27_over_fosc = {centres[27] / f_osc:.4f}")
 
 
+def parse_args(argv):
+    """(target, ref_only, held code or None) from argv, or None when the command line is not one of
+    `TARGET`, `TARGET --ref`, `TARGET --code N` with N an integer 0 .. 63."""
+    if len(argv) < 2 or argv[1] not in TARGETS:
+        return None
+    rest = argv[2:]
+    if not rest:
+        return argv[1], False, None
+    if rest == ["--ref"]:
+        return argv[1], True, None
+    if len(rest) == 2 and rest[0] == "--code" and re.fullmatch(r"[0-9]{1,2}", rest[1]) \
+            and 0 <= int(rest[1]) <= 63:
+        return argv[1], False, int(rest[1])
+    return None
+
+
 def main(argv):
-    ref_only = argv[2:] == ["--ref"]
-    if len(argv) not in (2, 3) or argv[1] not in TARGETS or (len(argv) == 3 and not ref_only):
+    args = parse_args(argv)
+    if args is None:
         print(__doc__, file=sys.stderr)
         return 2
-    f_target = TARGETS[argv[1]]
+    target, ref_only, held = args
+    f_target = TARGETS[target]
     cpu = {}
     try:
         # 1. I_TUN near the target, f_osc measured
@@ -286,19 +308,22 @@ def main(argv):
         near = sorted({min(63, max(0, int(math.floor(c_star)) + d)) for d in (0, 1)})
         centres = dict(ends)
         rest = [c for c in near if c not in centres]
-        if rest:
-            centres.update(ac_centres(itun, rest, cpu, "near"))
-        ref = min(centres, key=lambda c: abs(centres[c] - f_osc))
+        # the held code's centre rides in the same AC run; it is no candidate for the reference
+        extra = [held] if held is not None and held not in centres and held not in rest else []
+        if rest or extra:
+            centres.update(ac_centres(itun, rest + extra, cpu, "near"))
+        ref = min((c for c in centres if c not in extra), key=lambda c: abs(centres[c] - f_osc))
         if ref_only:
             print_reference(itun, f_osc, ref, centres)
             print(f"cpu_s = {sum(cpu.values()):.1f}")
             return 0
-        # 3. the chain at the reference code
+        # 3. the chain at the reference code (or at the held code of --code N)
+        code = ref if held is None else held
         period = 1 / f_osc
         t_meas0 = 0.5e-6 + SETTLE_PERIODS * period
         t_end = t_meas0 + (MEASURE_PERIODS + 1) * period
         step = period / 500
-        body = core_instance(itun, ref, 0.5e-6) + f"""
+        body = core_instance(itun, code, 0.5e-6) + f"""
 .save v(outp) v(outn) i(vdd_bias) i(vdd_osc) i(vdd_dac) i(vdd_filt) i(vdd_pkd) i(vdd_buf)
 .control
 set wr_singlescale
@@ -320,6 +345,10 @@ wrdata chain.txt v(outp) v(outn) i(vdd_bias) i(vdd_osc) i(vdd_dac) i(vdd_filt) i
         print(f"chain: {e}", file=sys.stderr)
         return 1
     print_reference(itun, f_osc, ref, centres)
+    if held is not None:
+        print(f"code = {held}")
+        print(f"f0_code_khz = {centres[held] / 1e3:.3f}")
+        print(f"f0_code_over_fosc = {centres[held] / f_osc:.4f}")
     print(f"thd_dbc = {r['thd_dbc']:.2f}")
     print(f"hd2_dbc = {r['hd2_dbc']:.2f}")
     print(f"hd3_dbc = {r['hd3_dbc']:.2f}")

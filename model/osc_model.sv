@@ -4,7 +4,8 @@
 // kf is the measured factor (comparator delay, translinear error, parasitics): it is taken
 // from two schematic points of the parameter file and interpolated linearly in I_TUN (the
 // slope of f against I_TUN is not constant). CAPSEL = 1 makes C_o x10, so f_osc / 10.
-// Outputs: the differential triangle VCP - VCN of peak dV (eq. 6: dV = V_H - V_L), TONE (the
+// Outputs: the differential triangle VCP - VCN of peak dV (eq. 6: dV = V_H - V_L; measured at
+// the two points, linear in I_TUN between them), TONE (the
 // square wave, high on the rising ramp), and the step strobe SMP: the model is integrated at
 // a fixed step of 1/STEPS of the tone period, and the filter and detector step on SMP.
 // Left out: the comparator's overshoot (it is inside the measured kf and amplitude), start-up
@@ -23,14 +24,14 @@ module osc_model #(parameter integer STEPS = 128) (
 );
     `include "model_params.svh"
 
-    real i_b, r1, c_o, dv, i1, f1, i2, f2, kf1, kf2;
+    real i_b, r1, c_o, dv1, dv2, dv, i1, f1, i2, f2, kf1, kf2;
     initial begin
         i_b = model_param("osc_ib_ua") * 1e-6;     // I_B, one IREF mirror
         r1  = model_param("osc_r1_kohm") * 1e3;    // R1, res_high_po
         c_o = model_param("osc_co_pf") * 1e-12;    // C_o per side with its parasitics
-        dv  = model_param("osc_dv_v");             // V_H - V_L
         i1  = model_param("osc_itun_1_ua");  f1 = model_param("osc_f_1_khz") * 1e3;
         i2  = model_param("osc_itun_2_ua");  f2 = model_param("osc_f_2_khz") * 1e3;
+        dv1 = model_param("osc_dv_1_v");     dv2 = model_param("osc_dv_2_v");   // V_H - V_L
         if (i1 == i2) $fatal(1, "osc_model: the two I_TUN points are equal");
         // kf at each measured point: the measured f over the ideal one of (1)
         kf1 = f1 / (i1 * 1e-6 / (2.0 * i_b * r1 * c_o));
@@ -54,6 +55,7 @@ module osc_model #(parameter integer STEPS = 128) (
         forever begin
             f_osc = fosc_of(itun_ua, capsel);
             if (f_osc <= 0.0) $fatal(1, "osc_model: f_osc = %g Hz at I_TUN = %g uA", f_osc, itun_ua);
+            dv = dv1 + (dv2 - dv1) * (itun_ua - i1) / (i2 - i1);
             h_ns = 1e9 / (f_osc * STEPS);
             #(h_ns);
             if (!rst_n) ph = 0.0;

@@ -6,15 +6,27 @@
 // value (TRACK = 1) adds UPDATE (1 tick, UPD = 1) after MEASURE, so that each MEASURE compares
 // against the value frozen from the previous codes and the hold is raised only afterwards.
 //   pass 1: CLR; codes 0, 4, .., 60 with TRACK = 1; c1 = the last code that hit.
-//   pass 2: CLR; re-take the peak over c1-4 .. c1+4 (SETTLE, UPDATE); then TRACK = 0 and scan
-//           c1-12 .. c1+12 up, then down; HIT is cleared through SETTLE (FCLR = 1) and sampled
-//           at the end of MEASURE. CODE = mean of the four band edges, rounded to nearest.
+//   pass 2: CLR; re-take the peak over c1-4 .. c1+4 (SETTLE, UPDATE); TRACK = 0 and scan
+//           c1-12 .. c1+12 up; CLR and re-take the peak again the same way; TRACK = 0 and scan
+//           c1+12 .. c1-12 down. HIT is cleared through SETTLE (FCLR = 1) and sampled at the end
+//           of MEASURE. CODE = mean of the four band edges, rounded to nearest.
+//           Each scan holds the value of its own re-take, for 25 steps at most (not 50 across both
+//           scans): the two scans see the same droop at mirrored codes, so linear droop of either
+//           sign moves their bands' edges oppositely and cancels in the mean, and the held value
+//           moves half as far before a scan ends. With one re-take for both scans, an upward creep
+//           of 0.2 mV a step left the down scan without a band and CODE fell back to c1, 3 codes off
+//           (docs/notes/logic-droop-up-fallback.md). Pass 2 lasts 9 steps of 2 ticks longer.
 //   CODE = c1 when pass 2 has no hit or a band edge at 0 or 63; CODE = 27 when pass 1 has no
 //   hit, or when 4096 CLK cycles pass without a tone tick (watchdog). DONE rises at the end.
 // START: a rising edge is caught by a flop clocked by START itself (so a strobe shorter than a
 // CLK period is not lost); its output forces DONE low at once and holds the request until the
 // state machine acknowledges it (ACK clears it asynchronously). START is ignored while a
-// search runs. A CAPSEL edge drops DONE and abandons a running search (CODE = 27).
+// search runs. The catch flop is held clear while ACK is high (until the cleared request has
+// come through its synchroniser, 3 CLK cycles), so DONE rises only once ACK is low: a START
+// ignored in a search's last cycles no longer leaves DONE = 1 over a window in which the next
+// START, sent on seeing DONE, is lost (logic_tb case start_after_done). DONE rises one CLK
+// cycle after the search ends, or after ACK falls. A CAPSEL edge drops DONE and abandons a
+// running search (CODE = 27).
 // RST_N is asserted asynchronously and released through a two-flop synchroniser.
 `timescale 1ns/1ps
 `default_nettype none
@@ -90,7 +102,9 @@ module cal_ctrl (
     reg         p1_hit;
     reg  [5:0]  lo_up, hi_up, lo_dn, hi_dn;
     reg         any_up, any_dn;
-    reg         done_r;
+    reg         rt_dn;         // the re-take in progress is the one before the down scan
+    reg         done_r;        // the search has ended
+    reg         done_q;        // DONE before the START mask: done_r once ACK is low
 
     // scan bounds around c1, clamped to 0..63
     wire [6:0] c1_ext = {1'b0, c1};
@@ -104,15 +118,15 @@ module cal_ctrl (
     wire band_clipped = (lo_up == 6'd0) | (lo_dn == 6'd0) | (hi_up == 6'd63) | (hi_dn == 6'd63);
 
     wire busy = (state != S_IDLE) && (state != S_FIN);
-    assign done = done_r & ~req;   // a caught START drops DONE at once
+    assign done = done_q & ~req;   // a caught START drops DONE at once
 
     always @(posedge clk or negedge rst_s)
         if (!rst_s) begin
-            state <= S_IDLE; code <= CODE_RESET; done_r <= 1'b0; ack <= 1'b0;
+            state <= S_IDLE; code <= CODE_RESET; done_r <= 1'b0; done_q <= 1'b0; ack <= 1'b0;
             clr <= 1'b0; track <= 1'b1; fclr <= 1'b1; upd <= 1'b0;
             ccnt <= 2'd0; wd <= 12'd0; c1 <= CODE_RESET; p1_hit <= 1'b0;
             lo_up <= 6'd0; hi_up <= 6'd0; lo_dn <= 6'd0; hi_dn <= 6'd0;
-            any_up <= 1'b0; any_dn <= 1'b0;
+            any_up <= 1'b0; any_dn <= 1'b0; rt_dn <= 1'b0;
         end else begin
             // acknowledge a request once it is taken: it starts a search (idle or after DONE) or is
             // ignored (a search runs). On a CAPSEL edge it waits a cycle: acknowledged there, a START
@@ -123,10 +137,13 @@ module cal_ctrl (
             // watchdog: counts CLK cycles without a tone tick while a search runs
             if (!busy || tick) wd <= 12'd0;
             else if (wd != WD_LIMIT) wd <= wd + 12'd1;
+            // DONE follows the end of the search once the catch flop is armed again; it falls with
+            // done_r in the same cycle (the two assignments of done_r <= 0 below clear it too)
+            done_q <= done_r & ~ack;
 
             if (cap_edge) begin
                 // a mode change: DONE falls; a running search is abandoned at the reset code
-                done_r <= 1'b0;
+                done_r <= 1'b0; done_q <= 1'b0;
                 if (busy) begin
                     state <= S_IDLE; code <= CODE_RESET;
                     clr <= 1'b0; track <= 1'b1; fclr <= 1'b1; upd <= 1'b0;
@@ -139,7 +156,7 @@ module cal_ctrl (
                 case (state)
                 S_IDLE, S_FIN:
                     if (req_now && !ack) begin
-                        done_r <= 1'b0; state <= S_CLR1; ccnt <= 2'd0;
+                        done_r <= 1'b0; done_q <= 1'b0; state <= S_CLR1; ccnt <= 2'd0;
                         clr <= 1'b1; fclr <= 1'b1; track <= 1'b1; upd <= 1'b0;
                         code <= 6'd0; p1_hit <= 1'b0;
                     end
@@ -159,7 +176,7 @@ module cal_ctrl (
                         upd <= 1'b0;
                         if (code == 6'd60) begin
                             if (p1_hit) begin
-                                state <= S_CLR2; ccnt <= 2'd0; clr <= 1'b1;
+                                state <= S_CLR2; ccnt <= 2'd0; clr <= 1'b1; rt_dn <= 1'b0;
                             end else begin
                                 state <= S_FIN; code <= CODE_RESET; done_r <= 1'b1;
                             end
@@ -167,7 +184,7 @@ module cal_ctrl (
                             code <= code + 6'd4; state <= S_P1S;
                         end
                     end
-                // ---- pass 2: re-take the peak around c1 ----
+                // ---- pass 2: re-take the peak around c1 (before each scan) ----
                 S_CLR2:
                     if (ccnt == 2'd1) begin
                         clr <= 1'b0; code <= rt_lo; state <= S_RTS;
@@ -177,8 +194,10 @@ module cal_ctrl (
                 S_RTU:
                     if (tick) begin
                         upd <= 1'b0;
-                        if (code == rt_hi) begin
+                        if (code == rt_hi && !rt_dn) begin
                             track <= 1'b0; code <= sc_lo; any_up <= 1'b0; state <= S_UPS;
+                        end else if (code == rt_hi) begin
+                            track <= 1'b0; code <= sc_hi; any_dn <= 1'b0; state <= S_DNS;
                         end else begin
                             code <= code + 6'd1; state <= S_RTS;
                         end
@@ -194,7 +213,8 @@ module cal_ctrl (
                             hi_up <= code; any_up <= 1'b1;
                         end
                         if (code == sc_hi) begin
-                            any_dn <= 1'b0; state <= S_DNS;   // the down scan starts at the top
+                            // clear and re-take the peak, then the down scan from the top
+                            state <= S_CLR2; ccnt <= 2'd0; clr <= 1'b1; track <= 1'b1; rt_dn <= 1'b1;
                         end else begin
                             code <= code + 6'd1; state <= S_UPS;
                         end

@@ -195,6 +195,164 @@ class Labels(unittest.TestCase):
             self.assertIsNone(ds.png_description(os.path.join(d, "none.png")))
 
 
+def chain_log(**figs):
+    """A command.log of benches/chain.py with these figures (name = number lines)."""
+    return "".join(f"{k} = {v}\n" for k, v in figs.items())
+
+
+CAL_100K = chain_log(itun_ua=0.19, f_osc_khz=100.2, ref_code=9, f0_ref_khz=100.5, f0_c27_khz=140.0,
+                     f0_c27_over_fosc=1.397, thd_dbc=-50.5, hd2_dbc=-61.0, hd3_dbc=-51.0, amp_mv=90.0,
+                     f_out_khz=99.9, cpu_s=301.5)
+MID_100K = chain_log(itun_ua=0.19, f_osc_khz=100.2, ref_code=9, f0_ref_khz=100.5, f0_c27_khz=140.0,
+                     f0_c27_over_fosc=1.397, code=32, f0_code_khz=150.0, f0_code_over_fosc=1.497,
+                     thd_dbc=-40.25, hd2_dbc=-55.0, hd3_dbc=-41.0, amp_mv=40.0, f_out_khz=99.8, cpu_s=288.0)
+
+
+def make_run(top, name, bench, log, stamp="abc1234 with uncommitted changes"):
+    """A `signoff sim --out TOP/NAME` folder holding BENCH at tt, and its stamp; returns its path."""
+    d = os.path.join(top, name)
+    folder = os.path.join(d, "spec", bench, "tt")
+    os.makedirs(folder)
+    with open(os.path.join(folder, "command.log"), "w") as f:
+        f.write(log)
+    with open(os.path.join(folder, "command.log.cmd"), "w") as f:
+        f.write(f"cd /x && bash -e -o pipefail -c 'python3 benches/chain.py {bench}'\n")
+    if stamp is not None:
+        with open(d + ".commit", "w") as f:
+            f.write(stamp + "\n")
+    return d
+
+
+def table_row(lines, name):
+    return next(ln for ln in lines if ln.startswith(f"| {name} |"))
+
+
+class RangeRuns(unittest.TestCase):
+    """THD at mid-code and after calibration: the datasheet runs read from --runs folders."""
+
+    def test_known_figures_in_their_columns(self):
+        # unequal figures at the two codes: a swap of the columns or of THD and amplitude shows
+        with tempfile.TemporaryDirectory() as d:
+            runs = ds.read_runs([make_run(d, "a", "chain_100k", CAL_100K),
+                                 make_run(d, "b", "chain_100k_c32", MID_100K)])
+            lines, missing = ds.range_section(runs, "the --runs folders")
+        self.assertEqual(table_row(lines, "100 kHz"), "| 100 kHz | -40.25 | 40.0 | reference, 9 | -50.50 | 90.0 |")
+        self.assertEqual(runs["chain_100k_c32"]["figs"]["ref_code"], 9)
+        self.assertIn("abc1234 with uncommitted changes", runs["chain_100k"]["run"])
+        self.assertEqual(runs["chain_100k"]["command"], "python3 benches/chain.py chain_100k")
+        src = next(ln for ln in lines if ln.startswith("- 100 kHz, mid-code 32:"))
+        self.assertIn("HD2 / HD3 -55.0 / -41.0 dBc; reference code 9, not held", src)
+
+    def test_both_orders_of_folders(self):
+        with tempfile.TemporaryDirectory() as d:
+            a = make_run(d, "a", "chain_100k", CAL_100K)
+            b = make_run(d, "b", "chain_100k_c32", MID_100K)
+            one = ds.range_section(ds.read_runs([a, b]), "x")[0]
+            two = ds.range_section(ds.read_runs([b, a]), "x")[0]
+        self.assertEqual(table_row(one, "100 kHz"), table_row(two, "100 kHz"))
+
+    def test_missing_run_is_not_run(self):
+        with tempfile.TemporaryDirectory() as d:
+            runs = ds.read_runs([make_run(d, "a", "chain_100k", CAL_100K)])
+            lines, missing = ds.range_section(runs, "the --runs folders")
+        self.assertEqual(table_row(lines, "100 kHz"), "| 100 kHz | not run | not run | reference, 9 | -50.50 | 90.0 |")
+        self.assertEqual(table_row(lines, "500 kHz"), "| 500 kHz | " + " | ".join(["not run"] * 5) + " |")
+        self.assertIn("chain_500k_c32", missing)
+        self.assertNotIn("chain_100k", missing)
+        self.assertTrue(any(ln.startswith("Not run: ") and "chain_500k" in ln for ln in lines))
+
+    def test_missing_figure_is_no_value(self):
+        log = "".join(ln + "\n" for ln in CAL_100K.splitlines() if not ln.startswith("thd_dbc"))
+        with tempfile.TemporaryDirectory() as d:
+            lines, _ = ds.range_section(ds.read_runs([make_run(d, "a", "chain_100k", log)]), "x")
+        self.assertEqual(table_row(lines, "100 kHz"), "| 100 kHz | not run | not run | reference, 9 | no value | 90.0 |")
+
+    def test_garbled_figure_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            a = make_run(d, "a", "chain_100k", CAL_100K.replace("thd_dbc = -50.5", "thd_dbc = -50.5x"))
+            with self.assertRaisesRegex(ds.DatasheetError, "not a number"):
+                ds.read_runs([a])
+
+    def test_missing_folder_and_stamp_fail(self):
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaisesRegex(ds.DatasheetError, "no run folder"):
+                ds.read_runs([os.path.join(d, "none")])
+            with self.assertRaisesRegex(ds.DatasheetError, "no stamp"):
+                ds.read_runs([make_run(d, "a", "chain_100k", CAL_100K, stamp=None)])
+            os.makedirs(os.path.join(d, "empty", "spec"))
+            with self.assertRaisesRegex(ds.DatasheetError, "holds no run"):
+                ds.read_runs([os.path.join(d, "empty")])
+            with self.assertRaisesRegex(ds.DatasheetError, "no command.log"):
+                b = make_run(d, "b", "chain_500k", CAL_100K)
+                os.remove(os.path.join(b, "spec", "chain_500k", "tt", "command.log"))
+                ds.read_runs([b])
+
+    def test_wrong_code_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaisesRegex(ds.DatasheetError, "code = 31"):
+                ds.read_runs([make_run(d, "a", "chain_1m_c32", MID_100K.replace("code = 32", "code = 31"))])
+            with self.assertRaisesRegex(ds.DatasheetError, "no code line"):
+                ds.read_runs([make_run(d, "b", "chain_200k_c32", CAL_100K)])
+            with self.assertRaisesRegex(ds.DatasheetError, "reference code"):
+                ds.read_runs([make_run(d, "c", "chain_500k", MID_100K)])
+
+    def test_bench_twice_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaisesRegex(ds.DatasheetError, "two folders"):
+                ds.read_runs([make_run(d, "a", "chain_100k", CAL_100K), make_run(d, "b", "chain_100k", CAL_100K)])
+
+    def test_sign_off_run_gives_200k_and_1m(self):
+        with tempfile.TemporaryDirectory() as d:
+            run = make_run(d, "run", "chain_200k", CAL_100K.replace("thd_dbc = -50.5", "thd_dbc = -52.63"))
+            runs = ds.read_runs([make_run(d, "a", "chain_100k", CAL_100K)])
+            got, where = ds.range_entries(run, "sign-off run at commit abc", runs, os.path.join(d, "none.md"))
+            self.assertEqual(got["chain_200k"]["figs"]["thd_dbc"], -52.63)
+            self.assertEqual(got["chain_200k"]["run"], "sign-off run at commit abc")
+            self.assertNotIn("chain_1m", got)
+            # without --runs and without the record: only the sign-off run's two
+            got, where = ds.range_entries(run, "s", None, os.path.join(d, "none.md"))
+            self.assertEqual(sorted(got), ["chain_200k"])
+            self.assertIn("which is missing", where)
+
+
+class RangeRecord(unittest.TestCase):
+    """docs/datasheet-runs.md: written from --runs, read back with the same figures."""
+
+    def runs(self, d):
+        return ds.read_runs([make_run(d, "a", "chain_100k", CAL_100K), make_run(d, "b", "chain_100k_c32", MID_100K)])
+
+    def test_round_trip(self):
+        with tempfile.TemporaryDirectory() as d:
+            runs = self.runs(d)
+            p = os.path.join(d, "rec.md")
+            with open(p, "w") as f:
+                f.write(ds.record_text(runs, ["a", "b"]))
+            back = ds.read_record(p)
+        self.assertEqual(sorted(back), ["chain_100k", "chain_100k_c32"])
+        for b in back:
+            self.assertEqual(back[b]["figs"], runs[b]["figs"])
+            self.assertEqual(back[b]["run"], runs[b]["run"])
+            self.assertEqual(back[b]["command"], runs[b]["command"])
+        self.assertEqual(ds.range_section(back, "x")[0], ds.range_section(runs, "x")[0])
+
+    def test_missing_record_is_none(self):
+        self.assertIsNone(ds.read_record(case("no_such_record.md")))
+
+    def test_garbled_record_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            text = ds.record_text(self.runs(d), ["a", "b"])
+            p = os.path.join(d, "rec.md")
+            for bad, msg in ((text.replace("| -50.5 |", "| -50.5x |"), "not a number"),
+                             (text.replace("| chain_100k_c32 |", "| chain_100k_c31 |"), "unknown bench"),
+                             (text.replace("| 32 |", "| 31 |"), "with code"),
+                             (text.replace(ds.RECORD_HEAD, "| bench | code |"), "no table"),
+                             (text.replace("| tt |", "| tt | extra |", 1), "cells")):
+                with open(p, "w") as f:
+                    f.write(bad)
+                with self.assertRaisesRegex(ds.DatasheetError, msg):
+                    ds.read_record(p)
+
+
 class Whole(unittest.TestCase):
     def test_missing_run_folder_fails(self):
         with tempfile.TemporaryDirectory() as d:

@@ -110,6 +110,43 @@ class Chain(ModelRuns):
         self.assertAlmostEqual(rel_db, -35.5, delta=0.2)
 
 
+class FilterAnchors(ModelRuns):
+    """f0 and the chain's gain are straight lines in the DAC's current W between the measured
+    anchor codes (model/filter_model.sv): a heavy MSB must show at the 31 -> 32 carry."""
+    def heavy_msb(self, extra=""):
+        text = re.sub(r"(?m)^dac_1_b5_ua\s*=.*$", "dac_1_b5_ua = 0.9", self.text)
+        text = re.sub(r"(?m)^gain_1_c63\s*=.*$", "gain_1_c63 = 0.5", text)
+        return self.params_file("msb.txt", text + extra)
+
+    def test_carry_follows_the_bits(self):
+        # W(31) = 31 x 0.0256 = 0.7936 uA, W(32) = 0.9, W(63) = 1.6936: by hand
+        # f0(c) = 701.4007 kHz x (1 + W(c) / W(63)): 1030.09 and 1074.14 kHz
+        path = self.heavy_msb()
+        f31 = self.figs("+mode=chain", "+itun=1.843", "+code=31", params=path)
+        f32 = self.figs("+mode=chain", "+itun=1.843", "+code=32", params=path)
+        self.assertAlmostEqual(f31["f0_hz"] / 1e3, 1030.09, delta=0.05)
+        self.assertAlmostEqual(f32["f0_hz"] / 1e3, 1074.14, delta=0.05)
+        # the gain at f0 at code 32: 0.39136 + (0.5 - 0.39136) x 0.9 / 1.6936 = 0.44910
+        self.assertAlmostEqual(f32["gain_3"], 0.44910, delta=0.44910 * 5e-3)
+
+    def test_an_anchor_between_the_ends(self):
+        # an anchor at code 16 at 900 kHz bends the line: f0(8) = (701.4007 + 900) / 2 by W
+        path = self.heavy_msb("f0_1_c16_khz = 900.0\ngain_1_c16 = 0.4\n")
+        f = self.figs("+mode=chain", "+itun=1.843", "+code=8", params=path)
+        self.assertAlmostEqual(f["f0_hz"] / 1e3, (701.4007 + 900.0) / 2, delta=0.05)
+
+    def test_anchor_without_gain_stops(self):
+        p = self.sim("+mode=osc", params=self.heavy_msb("f0_1_c16_khz = 900.0\n"))
+        self.assertNotEqual(p.returncode, 0)
+        self.assertIn("gain_1_c16", p.stdout + p.stderr)
+
+    def test_one_anchor_stops(self):
+        text = re.sub(r"(?m)^(f0_2_c63_khz|gain_2_c63)\s*=.*$", "", self.text)
+        p = self.sim("+mode=osc", params=self.params_file("one.txt", text))
+        self.assertNotEqual(p.returncode, 0)
+        self.assertIn("fewer than two f0 anchors", p.stdout + p.stderr)
+
+
 class Detector(ModelRuns):
     # from the file: eps 0.01, delta 0.05, offset 0.08 delta = 0.004 of the held value:
     # trip at 1.014 held (TRACK = 1) and 0.954 held (TRACK = 0); steps 0.3 % either side
@@ -149,7 +186,7 @@ class ParameterFile(ModelRuns):
         self.assertStops(self.sim("+mode=osc", params=None), ["+model_params"])
 
     def test_missing_parameter(self):
-        for name in ("osc_f_2_khz", "f0_ratio_1", "pkdet_eps"):
+        for name in ("osc_f_2_khz", "flt_q_1", "gain_2_c63", "pkdet_eps"):
             text = re.sub(rf"(?m)^{name}\s*=.*$", "", self.text)
             self.assertNotEqual(text, self.text)
             self.assertStops(self.sim("+mode=osc", params=self.params_file("miss.txt", text)),
@@ -162,8 +199,8 @@ class ParameterFile(ModelRuns):
                          ["not 'name = value'"])
 
     def test_name_given_twice(self):
-        self.assertStops(self.sim("+mode=osc", params=self.params_file("twice.txt", self.text + "bq_q = 2.0\n")),
-                         ["bq_q", "2 times"])
+        self.assertStops(self.sim("+mode=osc", params=self.params_file("twice.txt", self.text + "flt_q_1 = 2.0\n")),
+                         ["flt_q_1", "2 times"])
 
 
 class LogicRunner(unittest.TestCase):

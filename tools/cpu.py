@@ -22,7 +22,9 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEGIN = "<!-- cpu: begin (written by tools/cpu.py; do not edit) -->"
 END = "<!-- cpu: end -->"
-BUDGET_S = {"whole": 900, "chain_1m": 300, "chain_200k": 300, "model_search": 90}
+BUDGET_S = {"whole": 900, "chain_1m": 300, "chain_200k": 300, "model_search": 90,
+            "model_agree": 450, "chain_100k": 300, "chain_500k": 300, "chain_1m_c32": 300,
+            "chain_200k_c32": 300, "chain_100k_c32": 300, "chain_500k_c32": 300}
 DEFAULT_BUDGET_S = 60
 
 

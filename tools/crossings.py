@@ -28,7 +28,9 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 from summary import LINE, fmt  # noqa: E402
 
 CONFIG = "crossings/crossings.toml"
-LONG = {"chain_200k", "whole", "load_sweep"}
+# long, or records for the datasheet at tt only (the datasheet runs, model_agree: typical)
+LONG = {"chain_200k", "whole", "load_sweep", "model_agree", "chain_100k", "chain_500k",
+        "chain_1m_c32", "chain_200k_c32", "chain_100k_c32", "chain_500k_c32"}
 ROW = re.compile(r"^row (\S+), (.*)$")
 
 

@@ -1,6 +1,7 @@
 """Write docs/datasheet.md from the last sign-off run (make datasheet).
 
     python3 tools/datasheet.py [--run DIR] [--commit HASH] [--out FILE] [--plot]
+                               [--runs RDIR ...] [--record FILE]
 
 DIR is a `signoff run signoff/bident_sine.toml` folder (default build/signoff/bident_sine). Read:
   DIR/report.json                    the verdict (keys version, verdict, release, checks.spec.items)
@@ -8,10 +9,18 @@ DIR is a `signoff run signoff/bident_sine.toml` folder (default build/signoff/bi
   DIR/spec/table.md                  signoff's status of each row (met / missed / not measured)
   DIR/spec/chain_1m/CORNER/command.log  supply current by block (idd_*_ua lines of benches/chain.py)
   DIR/spec/BENCH/CORNER/cells.spice  whether the bench ran biquad 2 from its extracted layout
+the datasheet runs (THD at mid-code 32 and after calibration, 100 kHz .. 1 MHz, tt; the benches
+chain_100k .. chain_1m_c32 of signoff/bident_sine.toml, which no row uses, so CI does not run them):
+  with --runs, RDIR/spec/BENCH/tt/command.log of `signoff sim ... --out RDIR` folders and each
+    RDIR.commit stamp (the tree the run ran on); their figures are written to --record
+    (default docs/datasheet-runs.md) once the datasheet is written;
+  without --runs, the record docs/datasheet-runs.md (a missing record: every cell "not run");
+  chain_200k and chain_1m after calibration from DIR where neither holds them;
 and, from the tree, the rows of signoff/bident_sine.toml and its locked limits file, the README's
 opening, pins and results header (the run's commit when DIR has no DIR.commit stamp and no
 --commit is given). The text needs only the standard library; --plot also draws
-docs/plots/spectrum_1m.png from chain_1m's record at tt (numpy, matplotlib: tools/deps.sh plot).
+docs/plots/spectrum_1m.png from chain_1m's record at tt and docs/plots/thd_range.png from the
+datasheet runs (numpy, matplotlib: tools/deps.sh plot).
 
 Anything that cannot be read fails with a message and exit 1: a missing file or key, a value that
 is not a number, a row twice at one corner. A figure the run did not make is printed as
@@ -287,6 +296,10 @@ FIGURES = {
                         "slow change over those periods, not counted in THD (2nd to 9th harmonics)",
                         "tools/datasheet.py --plot from chain_1m's "
                         "record spec/chain_1m/tt/chain.txt", "schematic, biquad 2 extracted", "RUN"),
+    "thd_range.png": ("THD and amplitude against frequency at tt, mid-code 32 and after calibration "
+                      "(reference code held); the dotted line is the limit after calibration, binding at "
+                      "200 kHz and 1 MHz", "tools/datasheet.py --plot from the datasheet runs (table THD "
+                      "at mid-code and after calibration)", "schematic, biquad 2 extracted", "RUN"),
     "whole_tt.png": ("The whole generator from power-up at tt: the sine at the reset code, START "
                      "at 20 us, the first steps of the search; the spectrum of the 8 periods "
                      "before START", "tools/plot_sine.py from the whole bench's record of "
@@ -304,18 +317,28 @@ def main(argv):
     ap.add_argument("--commit", help="the run's commit, where the run folder has no stamp")
     ap.add_argument("--out", default="docs/datasheet.md")
     ap.add_argument("--readme", default="README.md")
-    ap.add_argument("--plot", action="store_true", help="also draw docs/plots/spectrum_1m.png")
+    ap.add_argument("--plot", action="store_true",
+                    help="also draw docs/plots/spectrum_1m.png and docs/plots/thd_range.png")
+    ap.add_argument("--runs", nargs="+", metavar="DIR",
+                    help="signoff sim folders of the datasheet runs (chain_100k .. chain_1m_c32 at tt, "
+                         "each with its DIR.commit stamp); their figures are written to --record")
+    ap.add_argument("--record", default=RECORD,
+                    help=f"the datasheet runs' record: written from --runs, else read (default {RECORD})")
     a = ap.parse_args(argv[1:])
     run = os.path.join(ROOT, a.run)
     try:
-        text, plot = build(run, a)
+        text, plot, record = build(run, a)
     except DatasheetError as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1
     out = os.path.join(ROOT, a.out)
     with open(out, "w") as f:
         f.write(text)
+    if record is not None:
+        with open(os.path.join(ROOT, a.record), "w") as f:
+            f.write(record)
     print(f"datasheet: wrote {os.path.relpath(out, ROOT)} from {a.run}" +
+          (f" and {a.record} from {' '.join(a.runs)}" if record is not None else "") +
           (f"; {plot}" if plot else ""))
     return 0
 
@@ -403,18 +426,30 @@ def build(run, a):
     L.append("")
 
     L += thd_section(run, values, label)
+    runs = read_runs(a.runs) if a.runs else None
+    entries, where = range_entries(run, label, runs, os.path.join(ROOT, a.record))
+    part, missing = range_section(entries, where)
+    L += part
     L += idd_section(run, label)
-    # the plot last, once every reading above has passed
-    plot_note = spectrum_plot(run, label) if a.plot else None
-    L += figure_section(label, plot_note)
+    # the plots last, once every reading above has passed
+    drawn, notes = {}, []
+    if a.plot:
+        notes.append(spectrum_plot(run, label))
+        drawn["spectrum_1m.png"] = label
+        notes.append(range_plot(entries))
+        drawn["thd_range.png"] = png_description(os.path.join(ROOT, "docs", "plots", "thd_range.png"))
+    L += figure_section(drawn)
     L += ["## Not run", "",
-          "- THD at mid-code (code 32) and at 100 kHz and 500 kHz: no bench holds them (see THD).",
+          (f"- THD at tt of {', '.join(missing)}: not in {where} (see THD at mid-code and after calibration)."
+           if missing else "- THD at mid-code and after calibration is given at tt only (one nominal "
+           "sample), not at ss_cold, ff_hot or over mismatch seeds, except the rows thd_200k and thd_1m."),
           "- The real-number model's search over 20 seeds at each corner and its agreement with "
           "the transistors (rows search, model_amp): not run, so no figure here is labelled model.",
           "- The calibration logic's supply current: not in idd_1m (signoff/pending: idd_1m_logic).",
           "- Noise: ngspice's devices are silent in transient and the generator is clocked; no "
           "noise figure is given.", ""]
-    return "\n".join(L), plot_note
+    record = record_text(runs, a.runs) if runs is not None else None
+    return "\n".join(L), "; ".join(notes) or None, record
 
 
 def chain_figures(run, bench, corner):
@@ -456,17 +491,275 @@ def thd_section(run, values, label):
     L.append("| ~1 MHz (I_TUN 2 uA), whole generator from reset, THD (dBc) | reset, 27 | " +
              (fmt(w[0]) if w else "no value") + " | - | - | | <= -42 | " +
              bench_netlist(run, "whole", "schematic") + " |")
-    for cond in ("1 MHz, THD at mid-code", "200 kHz, THD at mid-code"):
-        L.append(f"| {cond} | 32 | not run | not run | not run | | | no bench holds code 32: the "
-                 "chain benches hold the reference code, the whole bench the reset code 27 |")
-    for f in ("100 kHz", "500 kHz"):
-        L.append(f"| {f}, after calibration | reference | not run | not run | not run | | <= -42 | "
-                 "not simulated yet: the chain benches run at 200 kHz and 1 MHz only |")
-    L += ["", "The reference code follows the corner (the DAC trims what the tracking of eq. (5) "
+    L += ["", "THD at mid-code and at 100 kHz and 500 kHz, at tt: the next section.", "",
+          "The reference code follows the corner (the DAC trims what the tracking of eq. (5) "
           "leaves); the calibration logic's search is shown from reset in the whole bench only, so "
           "the THD after calibration above is at the reference code, not at a code the search "
           "found.", ""]
     return L
+
+
+# ---- THD at mid-code and after calibration (the datasheet runs) ----
+# (frequency, label, bench after calibration, bench at mid-code): signoff/bident_sine.toml's
+# "datasheet runs" beside chain_200k and chain_1m; run at tt with `signoff sim` (no row uses them,
+# so CI does not run them); their figures are recorded in docs/datasheet-runs.md by --record.
+MID_CODE = 32
+RANGE = ((100e3, "100 kHz", "chain_100k", "chain_100k_c32"),
+         (200e3, "200 kHz", "chain_200k", "chain_200k_c32"),
+         (500e3, "500 kHz", "chain_500k", "chain_500k_c32"),
+         (1e6, "1 MHz", "chain_1m", "chain_1m_c32"))
+RANGE_BENCHES = [b for r in RANGE for b in r[2:]]
+# the figures of benches/chain.py that the record keeps, in its columns' order
+RANGE_FIGS = ("ref_code", "f_osc_khz", "f_out_khz", "thd_dbc", "hd2_dbc", "hd3_dbc", "amp_mv", "cpu_s")
+RECORD = "docs/datasheet-runs.md"
+RECORD_HEAD = ("| bench | command | corner | code | " + " | ".join(RANGE_FIGS) + " | netlist | run |")
+
+
+def held_code(bench):
+    """MID_CODE for a mid-code bench, None (the reference code) for one after calibration."""
+    return MID_CODE if bench.endswith(f"_c{MID_CODE}") else None
+
+
+def command_of(folder):
+    """The bench's command as signoff ran it (command.log.cmd: `cd ROOT && bash ... -c '...'`)."""
+    try:
+        with open(os.path.join(folder, "command.log.cmd")) as f:
+            text = f.read()
+    except OSError:
+        return "command not recorded"
+    m = re.search(r"-c '([^']*)'", text)
+    return m.group(1) if m else text.strip()
+
+
+def run_record(run, bench, label, netlist):
+    """One datasheet run's entry: the figures of RUN/spec/BENCH/tt/command.log (a missing figure is
+    None), with its command, netlist and run label; None without a log. A log whose held code is
+    not the bench's fails."""
+    folder = os.path.join(run, "spec", bench, "tt")
+    figs = chain_figures(run, bench, "tt")
+    if figs is None:
+        return None
+    want = held_code(bench)
+    got = figs.get("code")
+    if (want is None) != (got is None) or (want is not None and int(got) != want):
+        raise DatasheetError(f"{folder}/command.log holds " +
+                             (f"code = {got:g}" if got is not None else "no code line") +
+                             f", not what {bench} holds ({want if want is not None else 'the reference code'})")
+    return {"bench": bench, "command": command_of(folder), "corner": "tt",
+            "code": "reference" if want is None else str(want),
+            "figs": {k: figs.get(k) for k in RANGE_FIGS}, "netlist": netlist, "run": label}
+
+
+def read_runs(dirs):
+    """{bench: entry} from `signoff sim` run folders (--runs), each holding spec/BENCH/tt/command.log
+    of one or more of RANGE's benches, and its stamp DIR.commit (the tree the run ran on). A folder
+    that is missing, holds none of them, has no stamp, or repeats a bench fails."""
+    out = {}
+    for d in dirs:
+        full = os.path.join(ROOT, d)
+        if not os.path.isdir(full):
+            raise DatasheetError(f"--runs: no run folder {d}")
+        stamp = full.rstrip("/") + ".commit"
+        found = [b for b in RANGE_BENCHES if os.path.isdir(os.path.join(full, "spec", b, "tt"))]
+        if not found:
+            raise DatasheetError(f"--runs: {d} holds no run at tt of {', '.join(RANGE_BENCHES)}")
+        if not os.path.exists(stamp):
+            raise DatasheetError(f"--runs: {d} has no stamp {os.path.basename(stamp)} naming the tree it ran on")
+        with open(stamp) as f:
+            tree = f.read().strip()
+        if not tree:
+            raise DatasheetError(f"--runs: {stamp} is empty")
+        for b in found:
+            if b in out:
+                raise DatasheetError(f"--runs: {b} is in two folders ({out[b]['folder']}, {d})")
+            log = os.path.join(full, "spec", b, "tt", "command.log")
+            if not os.path.exists(log):
+                raise DatasheetError(f"--runs: {d}: {b} at tt has no command.log")
+            date = datetime.datetime.fromtimestamp(os.path.getmtime(log), datetime.timezone.utc)
+            label = f"signoff sim at tt, {tree}, {date:%Y-%m-%d %H:%M} UTC"
+            e = run_record(full, b, label, bench_netlist(full, b, "schematic"))
+            e["folder"] = d
+            out[b] = e
+    return out
+
+
+def record_text(entries, dirs):
+    """docs/datasheet-runs.md: the datasheet runs' figures, one line a bench, as read by read_record
+    (`dirs`, the --runs folders, are not written: they are build output)."""
+    L = [f"<!-- Generated by tools/datasheet.py --runs DIR ... --record {RECORD}, from the `signoff sim` "
+         f"folders of the {len(entries)} benches below. Do not edit: rerun the benches and the tool. -->", "",
+         "# bident-sine: the datasheet runs", "",
+         "THD and amplitude at mid-code (code 32 held) and after calibration (the reference code held) "
+         "at 100 kHz, 200 kHz, 500 kHz and 1 MHz, for docs/datasheet.md's table \"THD at mid-code and "
+         "after calibration\" and docs/plots/thd_range.png. Each bench is a command bench of "
+         "signoff/bident_sine.toml (\"datasheet runs\"; no row uses them, so `signoff run` and CI do "
+         "not run them), run one at a time as", "",
+         "    signoff sim signoff/bident_sine.toml BENCH --corner tt --samples 0 --out DIR", "",
+         "at tt, one nominal sample (no mismatch), schematic leaves with biquad 2 from its extracted "
+         "layout (the netlist column, from each run's cells.spice). benches/chain.py trims I_TUN to "
+         "the target, finds the reference code by transistor AC sweeps (printed as ref_code in every "
+         "run), then runs the chain at the code in the code column: THD sums the 2nd to 9th harmonics "
+         "over 8 whole periods after 14 periods of settling; amp_mv is the peak differential "
+         "amplitude; cpu_s is the bench's own CPU time (ngspice runs). 'no value': the run's "
+         "command.log lacks that figure. None of these is from the model.", "",
+         "A bench of the table with no line here was not run for this record; chain_200k and "
+         "chain_1m (after calibration at 200 kHz and 1 MHz) are sign-off benches, and the datasheet "
+         "takes them from the sign-off run unless a line here holds them.", "",
+         RECORD_HEAD, "|" + "---|" * len(RECORD_HEAD.strip("|").split("|"))]
+    for b in RANGE_BENCHES:
+        if b not in entries:
+            continue
+        e = entries[b]
+        figs = [("no value" if e["figs"][k] is None else f"{e['figs'][k]:g}") for k in RANGE_FIGS]
+        L.append(f"| {b} | `{e['command']}` | {e['corner']} | {e['code']} | " + " | ".join(figs) +
+                 f" | {e['netlist']} | {e['run']} |")
+    return "\n".join(L) + "\n"
+
+
+def read_record(path):
+    """{bench: entry} of docs/datasheet-runs.md; None when the file is missing. A table without
+    the header, a line of the wrong width, an unknown bench or a garbled number fails."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except FileNotFoundError:
+        return None
+    except OSError as e:
+        raise DatasheetError(f"cannot read {path}: {e.strerror}") from None
+    if RECORD_HEAD not in lines:
+        raise DatasheetError(f"{path}: no table with the header {RECORD_HEAD}")
+    i = lines.index(RECORD_HEAD) + 2
+    width = len(RECORD_HEAD.strip("|").split("|"))
+    out = {}
+    for n, ln in enumerate(lines[i:], start=i + 1):
+        if not ln.strip():
+            break
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(cells) != width:
+            raise DatasheetError(f"{path}:{n}: {len(cells)} cells, the header has {width}")
+        b, cmd, corner, code = cells[:4]
+        if b not in RANGE_BENCHES:
+            raise DatasheetError(f"{path}:{n}: unknown bench {b!r}")
+        if b in out:
+            raise DatasheetError(f"{path}:{n}: {b} twice")
+        want = held_code(b)
+        if code != ("reference" if want is None else str(want)):
+            raise DatasheetError(f"{path}:{n}: {b} with code {code!r}")
+        figs = {k: None if v == "no value" else number(v, f"{path}:{n}: {k}")
+                for k, v in zip(RANGE_FIGS, cells[4:4 + len(RANGE_FIGS)])}
+        out[b] = {"bench": b, "command": cmd.strip("`"), "corner": corner, "code": code, "figs": figs,
+                  "netlist": cells[-2], "run": cells[-1]}
+    return out
+
+
+def range_entries(run, label, runs, record_path):
+    """(entries, where): each RANGE bench from --runs (or else the record), and chain_200k and
+    chain_1m from the sign-off run where neither holds them; `where` says where the rest were looked for."""
+    if runs is not None:
+        entries, where = runs, "the --runs folders"
+    else:
+        rec = read_record(record_path)
+        rel = os.path.relpath(record_path, ROOT)
+        entries, where = (rec or {}), (rel if rec is not None else f"{rel}, which is missing")
+    entries = dict(entries)
+    for b in ("chain_200k", "chain_1m"):
+        if b not in entries:
+            e = run_record(run, b, label, bench_netlist(run, b, "schematic"))
+            if e:
+                entries[b] = e
+    return entries, where
+
+
+def range_section(entries, where):
+    """The datasheet's table THD at mid-code and after calibration, and the runs that made it."""
+    L = ["## THD at mid-code and after calibration", "",
+         f"At tt, one nominal sample (no mismatch). Mid-code: code {MID_CODE} held; after calibration: "
+         "the reference code held (the code whose transistor AC centre is nearest the trimmed "
+         "oscillator's frequency). Both run benches/chain.py's trim of I_TUN to the frequency first. "
+         "THD sums the 2nd to 9th harmonics over 8 whole periods; amplitude is the peak differential "
+         "output. The limit (THD <= -42 dBc) binds after calibration at 200 kHz and 1 MHz only. Each "
+         "cell's bench, run and netlist are listed under the table; none is from the model.", "",
+         f"| frequency | mid-code {MID_CODE}: THD (dBc) | mid-code {MID_CODE}: amplitude (mV) | "
+         "after calibration: code | after calibration: THD (dBc) | after calibration: amplitude (mV) |",
+         "|---|---|---|---|---|---|"]
+    missing, sources = [], []
+
+    def val(e, k):
+        v = e["figs"].get(k)
+        return "no value" if v is None else (f"{v:.2f}" if k == "thd_dbc" else f"{v:.1f}")
+    for f, name, cal, mid in RANGE:
+        cells = []
+        for b in (mid, cal):
+            e = entries.get(b)
+            if e is None:
+                missing.append(b)
+                cells += ["not run"] * (3 if b == cal else 2)
+                continue
+            if b == cal:
+                rc = e["figs"].get("ref_code")
+                cells.append("no value" if rc is None else f"reference, {rc:g}")
+            cells += [val(e, "thd_dbc"), val(e, "amp_mv")]
+            fig = e["figs"]
+            hd = " / ".join("no value" if fig.get(k) is None else f"{fig[k]:.1f}" for k in ("hd2_dbc", "hd3_dbc"))
+            extra = "" if b == cal else (f"; reference code {fig['ref_code']:g}, not held"
+                                         if fig.get("ref_code") is not None else "")
+            what = "after calibration" if b == cal else f"mid-code {MID_CODE}"
+            fo = "no value" if fig.get("f_out_khz") is None else f"{fig['f_out_khz']:.1f} kHz"
+            sources.append(f"- {name}, {what}: {b} (`{e['command']}`), f_out {fo}, "
+                           f"HD2 / HD3 {hd} dBc{extra}; {e['netlist']}; {e['run']}.")
+        L.append(f"| {name} | " + " | ".join(cells) + " |")
+    L += ["", "Runs:", ""] + sources
+    if missing:
+        L += ["", f"Not run: {', '.join(missing)}: not in {where}" +
+              (" (chain_200k and chain_1m: nor in the sign-off run at tt)"
+               if {"chain_200k", "chain_1m"} & set(missing) else "") +
+              ". The benches are in signoff/bident_sine.toml (\"datasheet runs\"); "
+              "docs/datasheet-runs.md says how they are run and recorded."]
+    return L + [""], missing
+
+
+def range_plot(entries):
+    """docs/plots/thd_range.png: THD and amplitude against frequency at mid-code and after
+    calibration, from the entries that have both figures; its Description names their runs."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError as e:
+        raise DatasheetError(f"--plot needs matplotlib (tools/deps.sh plot): {e}") from None
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(6.4, 2.8))
+    runs, drawn = set(), 0
+    for col, style, what in ((3, "o-", f"mid-code {MID_CODE}"), (2, "s--", "after calibration")):
+        pts = [(r[0], entries[r[col]]) for r in RANGE if r[col] in entries]
+        pts = [(f, e) for f, e in pts if e["figs"].get("thd_dbc") is not None and e["figs"].get("amp_mv") is not None]
+        if not pts:
+            continue
+        drawn += len(pts)
+        runs |= {e["run"] for _, e in pts}
+        fs = [f / 1e3 for f, _ in pts]
+        ax1.plot(fs, [e["figs"]["thd_dbc"] for _, e in pts], style, ms=4, lw=1, label=what)
+        ax2.plot(fs, [e["figs"]["amp_mv"] for _, e in pts], style, ms=4, lw=1, label=what)
+    if not drawn:
+        raise DatasheetError("thd_range plot: no run with THD and amplitude")
+    ax1.axhline(-42, color="r", lw=0.8, ls=":", label="limit after cal. (200k, 1M)")
+    for ax, yl in ((ax1, "THD (dBc)"), (ax2, "amplitude (mV peak diff.)")):
+        ax.set_xscale("log")
+        ax.set_xticks([100, 200, 500, 1000])
+        ax.set_xticklabels(["100k", "200k", "500k", "1M"])
+        ax.minorticks_off()
+        ax.set_xlabel("frequency (Hz)")
+        ax.set_ylabel(yl)
+        ax.grid(lw=0.3)
+        ax.tick_params(labelsize=7)
+        ax.xaxis.label.set_size(8)
+        ax.yaxis.label.set_size(8)
+    ax1.legend(fontsize=6)
+    fig.suptitle("tt, nominal sample; schematic, biquad 2 extracted (runs: docs/datasheet.md)", fontsize=7.5)
+    fig.tight_layout()
+    out = os.path.join(ROOT, "docs", "plots", "thd_range.png")
+    fig.savefig(out, dpi=80, metadata={"Description": "; ".join(sorted(runs)), "Software": "tools/datasheet.py"})
+    plt.close(fig)
+    return f"plot docs/plots/thd_range.png ({os.path.getsize(out) // 1024} kB, {drawn} points)"
 
 
 def idd_section(run, label):
@@ -501,7 +794,8 @@ def idd_section(run, label):
     return L
 
 
-def figure_section(label, plot_note):
+def figure_section(drawn):
+    """The PNGs of docs/plots/ with captions; `drawn` maps those this run redrew to their run."""
     L = ["## Figures", ""]
     pngs = sorted(glob.glob(os.path.join(ROOT, "docs", "plots", "*.png")))
     if not pngs:
@@ -516,8 +810,8 @@ def figure_section(label, plot_note):
         cap, how, net, made = FIGURES[name]
         if made == "RUN":
             # the run the PNG itself names (written by --plot); without it, the run is unknown
-            made = label if plot_note else png_description(p) or "its run is not recorded in the PNG"
-            if not plot_note:
+            made = drawn.get(name) or png_description(p) or "its run is not recorded in the PNG"
+            if name not in drawn:
                 made += " (not redrawn by this datasheet run: --plot redraws it)"
         elif made is None:
             c = git_commit_of(p)

@@ -25,7 +25,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 CASES = ["search_1m", "search_100k", "search_10k_capsel", "droop_up_1m", "droop_down_1m",
          "droop_up_limit_1m", "droop_down_limit_1m", "droop_up_limit_100k", "droop_down_limit_100k",
          "no_hit_pass1", "no_hit_pass2", "tone_stopped", "capsel_edge_mid", "start_short",
-         "start_during", "start_after_reset_capsel1", "clk_fast_1m", "clk_slow_1m", "reset_states"]
+         "start_during", "start_after_reset_capsel1", "clk_fast_1m", "clk_slow_1m", "reset_states",
+         "start_after_done"]
 # the bench's own known answer, run by tests/test_model.py, not by default
 SELF_CHECKS = ["x_known"]
 SOURCES = ["tests/logic/tb_logic.sv", "model/osc_model.sv", "model/filter_model.sv",

@@ -11,7 +11,8 @@
 // downward (R8's 0.2 mV per step, pkdet's bound 0.05 mV per step at 1 MHz and 100 kHz); no hit
 // in pass 1 (CODE = 27) and in pass 2 (CODE = c1); a stopped tone (watchdog, CODE = 27); a
 // CAPSEL edge mid-search; a 20 ns START; START during a search; START just after RST_N with
-// CAPSEL = 1; CLK at +-10 %; RST_N from idle, mid pass 1, mid pass 2 and after DONE.
+// CAPSEL = 1; CLK at +-10 %; RST_N from idle, mid pass 1, mid pass 2 and after DONE; a START
+// ignored in the search's last step, then one sent half a CLK period after DONE rises.
 // x_known is the X count's own check (no reset: 6), run by tests/test_model.py only.
 `timescale 1ns/1ps
 
@@ -106,7 +107,7 @@ module tb_logic;
     endtask
 
     localparam [3:0] S_IDLE = 4'd0, S_CLR1 = 4'd1, S_P1S = 4'd2, S_RTS = 4'd6, S_UPS = 4'd8,
-                     S_DNS = 4'd10, S_FIN = 4'd12;
+                     S_DNS = 4'd10, S_DNM = 4'd11, S_FIN = 4'd12;
     localparam integer N_TONE = 4000, N_CLK = 5000;   // search bound: ~1330 periods needed
 
     integer ref_c, err, restarts;
@@ -134,7 +135,8 @@ module tb_logic;
         st_prev = dut.state;
     end
 
-    real dr;
+    real dr, t_bound;
+    reg  tog0, ack_end = 0;
     initial begin
         if (!$value$plusargs("case=%s", cname)) $fatal(1, "tb_logic: no +case=NAME");
         #2;                                   // the models have read their parameters
@@ -253,6 +255,41 @@ module tb_logic;
                 if (!ok) fail("no DONE"); else if (err > 1) fail($sformatf("off by %0d codes", err));
                 note($sformatf("code %0d, reference %0d, f_osc %.4g kHz", code, ref_c, f_osc / 1e3));
             end
+        end else if (cname == "start_after_done") begin
+            // START A in the search's last step (ignored: a search runs; its acknowledge holds the
+            // catch flop clear for 3 CLK cycles), START B half a CLK period after DONE rises: B,
+            // sent on seeing DONE, must start a new search. The case checks that A was still
+            // acknowledged when the search ended, or it has not tested the window.
+            itun = 1.843; do_reset;
+            ref_c = flt.ref_code(f_osc, itun);
+            strobe(200.0);
+            t_bound = $realtime + N_TONE * 1e9 / f_osc;
+            while (!(dut.state == S_DNM && dut.code == dut.sc_lo) && $realtime < t_bound) @(posedge clk);
+            if (!(dut.state == S_DNM && dut.code == dut.sc_lo)) fail("the last step of the down scan not reached");
+            else begin
+                tog0 = dut.ttog;              // the last tick: the divider's next toggle
+                t_bound = $realtime + 16 * 1e9 / f_osc;
+                while (dut.ttog == tog0 && $realtime < t_bound) #10;
+                #10 start = 1; #200 start = 0;                 // START A
+                t_bound = $realtime + 16 * 2.0 * clk_half;
+                while (!dut.done_r && $realtime < t_bound) @(posedge clk);
+                #1 ack_end = dut.ack;
+                wait_done(0, 16, ok);
+                if (!ack_end) fail("START A was not acknowledged when the search ended (window missed)");
+                else if (!ok) fail("no DONE after the search with START A");
+                else begin
+                    #(clk_half * 0.6) start = 1; #200 start = 0;   // START B
+                    repeat (8) @(posedge clk); #1 xcheck("8 CLK after START B");
+                    if (dut.state == S_IDLE || dut.state == S_FIN || done)
+                        fail($sformatf("START B lost: 8 CLK after it state %0d, DONE %b", dut.state, done));
+                    else begin
+                        wait_done(N_TONE, N_CLK, ok); #1 xcheck("after DONE");
+                        err = code - ref_c; if (err < 0) err = -err;
+                        if (!ok) fail("no DONE after START B"); else if (err > 1) fail($sformatf("off by %0d codes", err));
+                    end
+                end
+            end
+            note($sformatf("START A acknowledged at the end %b; code %0d, reference %0d", ack_end, code, ref_c));
         end else if (cname == "x_known") begin
             // the X count's own known answer (not a product case): RST_N never falls, so no
             // reset reaches cal_ctrl and all 6 outputs stay X

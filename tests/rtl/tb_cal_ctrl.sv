@@ -7,7 +7,10 @@
 //   search ends within one code of the peak, for peaks near 0, mid-range and near 63;
 //   a 200 ns START strobe between CLK edges starts a search and drops DONE at once;
 //   a CAPSEL edge drops DONE, and one in mid-search abandons it;  a stopped tone ends in CODE = 27 (watchdog);
-//   a 10 kHz tone still completes;  no hit in pass 2 falls back to c1.
+//   a 10 kHz tone still completes;  no hit in pass 2 falls back to c1;
+//   the held value creeping up or down 0.2 mV per step (design review R8's figure): within one
+//   code, with a band in both scans; in every search, each hold (TRACK = 0) lasts at most one
+//   scan, 25 steps of 16 tone periods, and the detector is cleared between the two scans.
 // Prints failures = N and exits non-zero when N > 0.
 `timescale 1ns/1ps
 
@@ -36,7 +39,9 @@ module tb_cal_ctrl;
     real held = 0.0;
     reg  hit_l = 0;
     reg  no_p2_hit = 0;        // stand-in fault: the detector never hits with TRACK = 0
+    real droop = 0.0;          // V per tone period added to a non-zero held value (leakage)
     assign hit = hit_l;
+    always @(posedge tone) if (!clr && held > 0.0) held = held + droop;
 
     function real kdac(input real c);
         kdac = 0.7 + 0.7 * c / 63.0;
@@ -61,6 +66,21 @@ module tb_cal_ctrl;
             if (!track && !no_p2_hit && amp(code) > held * (1.0 - delta)) hit_l = 1;
         end
     end
+
+    // ---- the hold: tone periods in each run of TRACK = 0, and CLR pulses while it is 1 ----
+    integer hold_len = 0, hold_max = 0, holds = 0, clr_between = 0, holds_no_clr = 0;
+    reg     clr_seen = 1;
+    always @(posedge tone) if (!track) hold_len = hold_len + 1;
+    always @(negedge track) begin
+        holds = holds + 1;
+        if (!clr_seen) holds_no_clr = holds_no_clr + 1;   // a hold not preceded by a CLR
+        clr_seen = 0;
+    end
+    always @(posedge track) begin
+        if (hold_len > hold_max) hold_max = hold_len;
+        hold_len = 0;
+    end
+    always @(posedge clr) clr_seen = 1;
 
     // ---- checking ----
     integer failures = 0;
@@ -167,6 +187,29 @@ module tb_cal_ctrl;
         wait_done(3.0e6, ok);
         check(ok && code == dut.c1 && code[1:0] == 2'b00, "no hit in pass 2: CODE = c1");
         no_p2_hit = 0;
+
+        // 7. the held value creeping 0.2 mV per step (16 tone periods) upward, then downward:
+        //    both scans keep a band (no fall-back to c1) and the code is within one of the peak
+        for (i = 0; i < 2; i = i + 1) begin
+            peak = 27.0;
+            droop = (i == 0 ? 0.2e-3 : -0.2e-3) / 16.0;
+            pulse_start(200.0);
+            wait_done(3.0e6, ok);
+            err = code - 27; if (err < 0) err = -err;
+            $display("droop %+0.2f mV/step: code %0d, edges up %0d..%0d (%0d), down %0d..%0d (%0d)",
+                     droop * 16.0e3, code, dut.lo_up, dut.hi_up, dut.any_up, dut.lo_dn, dut.hi_dn, dut.any_dn);
+            check(ok && dut.any_up && dut.any_dn, "droop 0.2 mV/step: a band in both scans");
+            check(ok && err <= 1, "droop 0.2 mV/step: search ends within one code of the peak");
+        end
+        droop = 0.0;
+
+        // 8. over every search above: 11 reach pass 2 (checks 1, 2, 5, 6, 7; the two of 3b and 4
+        //    end in pass 1), each with two holds, one a scan; each hold at most 25 steps (400 tone
+        //    periods, one tick of 8 more for the synchroniser's latency) and each after a CLR
+        $display("holds %0d, longest %0d tone periods, without a CLR before %0d", holds, hold_max, holds_no_clr);
+        check(holds == 22, "two holds in each of the 11 searches that reach pass 2");
+        check(holds > 0 && hold_max <= 408, "each hold lasts at most one scan of 25 steps");
+        check(holds > 0 && holds_no_clr == 0, "the detector is cleared before each hold");
 
         $display("failures = %0d", failures);
         if (failures != 0) $fatal(1, "tb_cal_ctrl: %0d failures", failures);

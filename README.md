@@ -174,7 +174,13 @@ chain_1m at the crossings of crossings/crossings.toml, into docs/crossings.md), 
 and chain_200k over 10 fixed mismatch seeds, into docs/mc.md), `make cpu` (the table above).
 `make logic-tb` runs the logic's bench around the real-number model (model/), `make flow` the
 logic through the stock OpenROAD flow (flow/, `$FLOW_HOME`), `make datasheet` writes
-docs/datasheet.md from the last signoff run; both benches are also in the signoff run.
+docs/datasheet.md from the last signoff run; both benches are also in the signoff run. The
+search row's bench, model_search (benches/model_search.py), writes the model's parameter files
+from block runs of each corner and seed and runs cal_ctrl on the model in Icarus; model_agree
+sets the model's amplitude against the transistor chain's. `make search-plot RUN=<its run
+folder>` draws the search's trace (docs/plots/search_trace_1m.png). The datasheet's records at
+100 kHz, 500 kHz and mid-code (benches chain_100k, chain_500k, chain_*_c32) are run by
+`signoff sim` outside CI (docs/datasheet-runs.md).
 
 The project needs these tools on PATH: `signoff` (the sign-off: `signoff run
 signoff/bident_sine.toml` judges every row of the specification; its last line SIGNOFF PASS alone

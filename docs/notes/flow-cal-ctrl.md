@@ -24,28 +24,31 @@ build/flow, then flow/power.tcl; the bench reads the flow's reports.
   supply current comes from a separate OpenROAD run (flow/power.tcl) on 6_final.odb, 6_final.sdc and
   6_final.spef with the typical Liberty (tt, 25 C, 1.80 V).
 
-## Figures (run build/flow_run3: `SIGNOFF_DIR=build/flow_run3 python3 flow/flow_bench.py`, tree at 7d22271 with the flow files above)
-Bench output: violations = 0, setup_slack_ns = 297.4872, hold_slack_ns = 0.1717, logic_idd_ua = 6.869.
-Routed, RCX parasitics, derates included (6_corners.rpt; ORFS's 6_finish.rpt agrees: worst slack max 297.49,
-hold 0.17 at fast):
+## Figures (run build/h_logic/flow: `signoff sim signoff/bident_sine.toml flow --out build/h_logic/flow`, uncommitted tree at 2026-12-23 16:00: rtl/cal_ctrl.sv with pass 2's second re-take and DONE through done_q)
+Bench output: violations = 0, setup_slack_ns = 297.4452, hold_slack_ns = 0.1321, logic_idd_ua = 7.417.
+Routed, RCX parasitics, derates included (6_corners.rpt):
 
 | corner | setup slack, ns (group) | hold slack, ns (group) |
 |---|---|---|
-| slow | 297.4872 (TONE); CLK 796.9770; recovery 998.0196 | 0.4561 (removal); CLK 0.7027; TONE 0.8748 |
-| fast | 299.3174 (TONE); CLK 799.1373; recovery 999.3036 | 0.1717 (removal); CLK 0.2209; TONE 0.2695 |
+| slow | 297.4452 (TONE); CLK 797.4061; recovery 998.0089 | 0.1497 (removal); CLK 0.6959; TONE 0.8608 |
+| fast | 299.3004 (TONE); CLK 799.2567; recovery 999.4236 | 0.1321 (removal); CLK 0.2198; TONE 0.2626 |
 
 - The TONE setup slack is its 300 ns period less a 2.5 ns divider path; CLK's is 800 ns (the output budget)
-  less 3 ns. The least hold slack is the removal check of rst_s at the CLK registers' asynchronous resets.
-- Route: 0 violations after the last iteration (5_2_route.log; 5_route_drc.rpt empty); drt_antennas.log empty.
-- Synthesis: 536 cells, 5214 um2 (80 flip-flops). Placed and routed: 580 standard cells (80 sequential,
-  398 combinational, 30 inverters, 53 repair buffers, 19 clock buffers and inverters) and 220 taps; design
-  area 6213 um2 at 37 % utilisation of the core.
-- Both tie cells (conb_1, the constant D of req and rst_m) stand between fill cells.
-- Supply current at typical, 1.8 V: 6.869 uA (12.36 uW: sequential 3.71, combinational 4.45, clock 4.21),
-  vectorless: CLK and TONE 1 MHz, START one edge a millisecond, data inputs 0.1 transitions per CLK period.
-- Run time, NUM_CORES = 2 (the machine shared with other jobs): 2 min 43 s wall, 218 s CPU (209.9 user,
-  8.1 system) for the flow; power.tcl a few seconds more. Before the tie-cell padding (build/flow_run2):
-  setup 297.4875, hold 0.1654 ns, 6.864 uA, 2 min 53 s wall, 231 s CPU.
+  less 3 ns. The least hold slack is the removal check of rst_s at the CLK registers' asynchronous resets
+  (ccnt[1] in this run).
+- Route: 0 violations (5_route_drc.rpt empty); drt_antennas.log empty.
+- Synthesis: 600 cells, 5565 um2 (2064 um2 of it sequential). Placed and routed: 82 sequential cells,
+  451 combinational, 37 inverters, 51 repair buffers, 19 clock buffers and inverters, 229 taps; design
+  area 6529 um2 at 36 % utilisation of the core.
+- Supply current at typical, 1.8 V: 7.417 uA (13.35 uW: sequential 3.80, combinational 5.59, clock 3.96),
+  vectorless as before (CLK and TONE 1 MHz, START one edge a millisecond, data inputs 0.1 transitions per
+  CLK period). Over the architecture's 5 uA line for cal_ctrl, as the former 6.869 uA was.
+- Run time, NUM_CORES = 2: 2 min 59 s wall, 245 s CPU (236.3 user, 9.2 system) for the flow.
+
+Former figures (run build/flow_run3, tree at 7d22271, one re-take in pass 2, DONE = done_r & ~req):
+violations 0; setup 297.4872 ns (slow, TONE), hold 0.1717 ns (fast, removal); 580 standard cells
+(80 sequential), 6213 um2 at 37 %; 6.869 uA; 2 min 43 s wall. Before the tie-cell padding
+(build/flow_run2): setup 297.4875, hold 0.1654 ns, 6.864 uA.
 
 ## Not run
 - The flow's `make lvs` (fails as installed), KLayout DRC of the GDS and sign-off's own layout checks: the

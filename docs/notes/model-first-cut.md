@@ -1,4 +1,4 @@
-# model: the real-number model's first cut and the logic bench around it
+# model: the real-number model and the logic bench around it
 
 **What it is.** `model/osc_model.sv`, `model/filter_model.sv`, `model/pkdet_model.sv`: the
 analog part as its equations, for Icarus Verilog 13 (`iverilog -g2012`), with `rtl/cal_ctrl.sv`
@@ -6,8 +6,15 @@ run around it by `tests/logic/tb_logic.sv` (command bench `tests/logic/run_logic
 bench logic_tb, figures failures and x_outputs). Parameters come from one plain text file,
 `tests/cases/model_params_tt.txt` (read by `model/model_params.svh` at time 0; a missing path,
 file or name, a line that is not `name = value`, or a name given twice stops the run with
-`$fatal`, exit status 1; there are no defaults). The file is typed from the schematic runs at
-tt of 2026-12-23; a generator that writes it from block simulations is later work.
+`$fatal`, exit status 1; there are no defaults). The first cut's file was typed from the
+schematic runs at tt of 2026-12-23. Since then benches/model_search.py writes the files of the
+search row (model_1m.txt, model_100k.txt in each run folder) from block runs of that corner and
+sample (docs/notes/model-search-gain-slope.md), and the filter takes f0 and the gain at
+measured anchor codes, a straight line in the DAC's measured current between them (the
+description below is of the first cut; model/filter_model.sv's header gives the law now). The
+logic bench's file, tests/cases/model_params_tt.txt, holds the filter on its design law (flat
+gain, Q = sqrt 2, binary DAC) with the oscillator's tt points, so that a search error there is
+the logic's.
 
 **What the model holds.**
 - Oscillator, eq. (1): f_osc = kf I_TUN / (2 I_B R1 C_o), kf from two schematic points
@@ -53,7 +60,7 @@ reference code. Droop is given per code step of pass 2 (16 tone periods).
 | search_1m | met: code 27, reference 27 (c1 24, band 22..32 both ways) |
 | search_100k | met: code 14, reference 13 (band 9..18 both ways; the band is wider above the peak since k is linear in code and the response is symmetric in log f) |
 | search_10k_capsel | met: code 14, reference 13, f_osc 10.03 kHz |
-| droop_up_1m (+0.2 mV/step, R8) | **missed**: code 24, reference 27; the down scan had no hit, CODE = c1 (`logic-droop-up-fallback.md`) |
+| droop_up_1m (+0.2 mV/step, R8) | missed in the first cut: code 24, reference 27; the down scan had no hit, CODE = c1; met after pass 2 re-takes the peak before each scan: code 27 (`logic-droop-up-fallback.md`) |
 | droop_down_1m (-0.2 mV/step, R8) | met: code 28 |
 | droop_up_limit_1m, droop_down_limit_1m (+-0.05 mV/step, pkdet's bound) | met: 27, 27 |
 | droop_up_limit_100k, droop_down_limit_100k | met: 13, 14 (reference 13) |
@@ -67,7 +74,7 @@ reference code. Droop is given per code step of pass 2 (16 tone periods).
 | clk_fast_1m, clk_slow_1m (1.1, 0.9 MHz) | met: 27, 27 |
 | reset_states (from idle, mid pass 1, mid pass 2, after DONE) | met: CODE 27, DONE 0, idle after each release |
 
-failures = 2, x_outputs = 0 in the first run; failures = 1, x_outputs = 0 after the RTL fix (signoff sim of logic_tb, tree of 2026-12-23 12:45).
+failures = 2, x_outputs = 0 in the first run; failures = 1, x_outputs = 0 after the RTL fix (signoff sim of logic_tb, tree of 2026-12-23 12:45). With pass 2's second re-take and a 20th case, start_after_done (`logic-start-lost-after-done.md`): failures = 0 of 20, x_outputs = 0 (`python3 tests/logic/run_logic_tb.py` on the design-law file, tree of 2026-12-23 16:10).
 
 **Bench notes.** RST_N starts high and falls in the bench: with `reg rst_n = 0` from time 0
 Icarus gives no negedge, the tone-domain divider (reset only by RST_N's edge or a TONE edge,
