@@ -134,7 +134,7 @@ search-plot: deps
 	$(PYTHON) tools/plot_search.py build/search/trace_1m.txt \
 	  --ref $$(sed -n 's/^ref_code_1m = //p' $(RUN)/command.log) \
 	  --found $$(sed -n 's/^code = //p' build/search/search_1m.log) \
-	  --source "model, parameters from model_search at tt ($(RUN)/model_1m.txt, $$(git rev-parse --short HEAD))" \
+	  --source "parameters from model_search at tt ($(RUN)/model_1m.txt), drawn at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- model rtl benches || echo ' with uncommitted changes')" \
 	  --out docs/plots/search_trace_1m.png
 
 # What CI runs (.ci/run calls it): leaves netlisted, the logic built, then tests/run.py, which

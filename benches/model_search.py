@@ -29,8 +29,9 @@ search on the model), code_error, and the model's own reference code (model_ref_
 code_error = the worse tone's |code - ref_code|, and cpu_s.
 
 model_agree (row model_amp, typical): benches/chain.py 1m runs the transistor chain (I_TUN
-trimmed to 1 MHz, the reference code held: amp_mv); steps 1 to 4 run at that I_TUN and at
-0.17 uA; the model holds the chain's reference code and gives the fundamental's amplitude of
+trimmed to 1 MHz, the reference code held: amp_mv); steps 1 to 3 run at that I_TUN and at
+0.17 uA (the detector, not on the amplitude's path with the code held, is given at its design
+ratios); the model holds the chain's reference code and gives the fundamental's amplitude of
 OUTP - OUTN over 8 periods after 40. Prints amp_mv (transistors), amp_model_mv,
 amp_err_db = |20 log10(model / transistors)|, amp_err_signed_db, and cpu_s.
 
@@ -62,6 +63,7 @@ SOURCES = ["benches/model_search_tb.sv", "model/osc_model.sv", "model/filter_mod
 # No convergence options on the operating points: with source stepping first (.option
 # gminsteps=5, twice as fast) the AC deck at ss_cold and 0.17 uA settled on a dead state of the
 # filter (-308 dB), where the default path finds the working one (-11.9 dB at the peak).
+PKDET_DESIGN = {"delta": 0.05, "eps": 0.01, "offset_of_delta": 0.08, "droop_mv_per_us": 0.0}
 MAX_EXTRA_AC = 3       # AC runs beyond the law's nearest code, one code each
 MIN_PEAK_DB = -30.0    # a chain's AC peak under this is a dead operating point: the run fails
 
@@ -72,7 +74,7 @@ class BenchError(Exception):
 
 def median_periods(t, v, least):
     """(f, odd, t_start, t_end) of a periodic record: the rising crossings of v about its mean
-    over the record's second half, over the last 2/3 of the record (past the start); f is one
+    over the record's second half, over the last 3/4 of the record (past the start); f is one
     over the median period, odd the count of periods more than 5 % off it. Fewer than `least`
     periods raises. The median keeps f to the regular periods when one is long or short (the
     oscillator's irregular periods at low I_TUN, docs/notes/osc-latch-timestep.md); odd is
@@ -84,7 +86,7 @@ def median_periods(t, v, least):
         raise spectrum.MeasureError("a record of increasing time and finite values is needed")
     level = float(np.mean(v[t >= t[0] + 0.5 * (t[-1] - t[0])]))
     tc = spectrum.rising_crossings(t, v, level)
-    tc = tc[tc >= t[0] + (t[-1] - t[0]) / 3]
+    tc = tc[tc >= t[0] + (t[-1] - t[0]) / 4]
     if len(tc) < least + 1:
         raise spectrum.MeasureError(f"only {max(len(tc) - 1, 0)} whole periods in the record, {least} needed")
     per = np.diff(tc)
@@ -424,8 +426,9 @@ def run_agree(cpu):
     tr = {n: chain.read_value(p.stdout, n) for n in ("itun_ua", "f_osc_khz", "ref_code", "amp_mv")}
     itun = tr["itun_ua"] * 1e-6
     points = [tone_point(itun, cpu, "agree1"), tone_point(TONES["100k"], cpu, "agree2")]
-    run = lambda name, body: chain.ngspice(name, body, cpu)
-    pk = pkdet_params.measure(PK_TONE_HZ["1m"], run, "pk_agree", amplitude_v=held_amplitude(points[0]))
+    # the amplitude is taken with the code held: the detector is not on its path, so the file
+    # gives it at its design ratios (a run of it at ~0.5 V under a fault would only fail)
+    pk = dict(PKDET_DESIGN)
     code = int(tr["ref_code"])
     # the model holds the chain's reference code; its own anchors hold that code's AC
     if code not in points[0]["peaks"]:

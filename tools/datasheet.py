@@ -288,6 +288,12 @@ def git_commit_of(path):
         return None
 
 
+# benches whose figures come from the real-number model: the netlist column says what they hold
+MODEL_BENCHES = {
+    "model_search": "model (parameters from schematic block runs, biquad 2 extracted)",
+    "model_agree": "model against the schematic chain (biquad 2 extracted)",
+}
+
 # Figures the datasheet knows how to caption: (caption, made by, netlist label, run). A PNG in
 # docs/plots/ that is not here is listed with its provenance marked unknown.
 FIGURES = {
@@ -305,6 +311,12 @@ FIGURES = {
                      "before START", "tools/plot_sine.py from the whole bench's record of "
                      "`make sim`", "schematic, biquad 2 extracted",
                      "make sim on a clean clone at commit 1a76690 (README, Results)"),
+    "search_trace_1m.png": ("One search on the real-number model at the 1 MHz tone, tt: the code "
+                            "against time (pass 1 every 4th code, the re-takes, the up and down "
+                            "scans), the reference code from the transistor AC and the code found; "
+                            "below, the output's crest at each code and the detector's held value",
+                            "`make search-plot` (benches/model_search_tb.sv with rtl/cal_ctrl.sv, "
+                            "tools/plot_search.py)", "model", "PNG"),
     "biquad_layout.png": ("Biquad 2 drawn in Magic: four OTAs and two CMFB cells in a row, the "
                           "MIM array of C1, C2 and the CAPSEL banks below", "layout/plot.py from "
                           "the GDS of `make layout`", "layout (drawn cell, no simulation)", None),
@@ -377,8 +389,10 @@ def build(run, a):
          f"{', release' if rep['release'] else ', no release'}). Every figure is from transistor "
          "benches in ngspice on the kit's models: xschem netlists of the leaves, and biquad 2 of the "
          "filter from its extracted layout (Magic, capacitance only) wherever a bench holds the "
-         "filter, as each netlist column says. No figure here is from the real-number model "
-         "(model/): its search and its agreement with the transistors are not run yet. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.", "",
+         "filter, as each netlist column says, except rows search (20 seeds at each corner) and model_amp: those are from the "
+         "real-number model (model/) with its parameters written by benches/model_search.py from "
+         "block runs of each corner and seed, and their netlist column says so. Only SIGNOFF PASS "
+         "signs off; what is not met stands in `signoff/pending`.", "",
          "## Description", "", *sum(([p, ""] for p in paras), []),
          "## Pins", "", *pins, "",
          "## Operating range", "",
@@ -421,6 +435,8 @@ def build(run, a):
                  for k in CORNERS]
         words = {v[2] for v in got.values()}
         net = bench_netlist(run, bench, ", ".join(sorted(words))) if got else ""
+        if got and bench in MODEL_BENCHES:
+            net = MODEL_BENCHES[bench]
         L.append(f"| {r['name']} | {r.get('about', '')} | {limit_text(r)} | " + " | ".join(cells) +
                  f" | {r.get('unit', '')} | {net} | {st} |")
     L.append("")
@@ -443,8 +459,6 @@ def build(run, a):
           (f"- THD at tt of {', '.join(missing)}: not in {where} (see THD at mid-code and after calibration)."
            if missing else "- THD at mid-code and after calibration is given at tt only (one nominal "
            "sample), not at ss_cold, ff_hot or over mismatch seeds, except the rows thd_200k and thd_1m."),
-          "- The real-number model's search over 20 seeds at each corner and its agreement with "
-          "the transistors (rows search, model_amp): not run, so no figure here is labelled model.",
           "- The calibration logic's supply current: not in idd_1m (signoff/pending: idd_1m_logic).",
           "- Noise: ngspice's devices are silent in transient and the generator is clocked; no "
           "noise figure is given.", ""]
@@ -813,6 +827,9 @@ def figure_section(drawn):
             made = drawn.get(name) or png_description(p) or "its run is not recorded in the PNG"
             if name not in drawn:
                 made += " (not redrawn by this datasheet run: --plot redraws it)"
+        elif made == "PNG":
+            # the run the PNG names in its own Description (its generator writes it)
+            made = png_description(p) or "its run is not recorded in the PNG"
         elif made is None:
             c = git_commit_of(p)
             made = f"the PNG as of commit {c}" if c else "its run is not recorded"
