@@ -364,3 +364,22 @@ class Whole(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SeededFromFolders(unittest.TestCase):
+    """tools/datasheet.py figures_from_folders: a seeded row's figures from the runs' command.log."""
+    def test_reads_each_sample_and_leaves_out_a_failed_one(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as run:
+            for d, text in (("tt_sample_1", "code_error = 2\ncpu_s = 90\n"),
+                            ("tt_sample_2", "model_search: no value\n"),
+                            ("ss_cold_sample_1", "code_error_1m = 3\ncode_error = 1\n")):
+                os.makedirs(os.path.join(run, "spec", "model_search", d))
+                with open(os.path.join(run, "spec", "model_search", d, "command.log"), "w") as f:
+                    f.write(text)
+            r = {"name": "search", "figure": "model_search.code_error", "samples": 20, "max": 1}
+            got = ds.figures_from_folders(run, r)
+            self.assertEqual(got["tt sample 1"][0], 2.0)
+            self.assertEqual(got["ss_cold sample 1"][0], 1.0)
+            self.assertNotIn("tt sample 2", got)
+            self.assertEqual(ds.figures_from_folders(run, dict(r, samples=0)), {})

@@ -244,6 +244,26 @@ def cell(r, got, corner):
     return text
 
 
+def figures_from_folders(run, r):
+    """A seeded row's figures read from its run folders' command.log (signoff's values.csv
+    leaves out a seeded row's lines when one of its runs gives no value): {"tt": (v, None,
+    "folders"), "tt sample 3": (...), ..}; a run with no such line is left out, so cell() counts
+    it as no value. Only for command benches (a command.log a run)."""
+    if not r.get("samples"):
+        return {}
+    bench, name = r["figure"].split(".", 1)
+    out = {}
+    for d in glob.glob(os.path.join(run, "spec", bench, "*")):
+        log = os.path.join(d, "command.log")
+        if not os.path.isfile(log):
+            continue
+        with open(log, errors="replace") as f:
+            m = re.search(rf"^{re.escape(name)} = ([-+0-9.eE]+)\s*$", f.read(), re.M)
+        if m:
+            out[os.path.basename(d).replace("_sample_", " sample ")] = (float(m.group(1)), None, "folders")
+    return out
+
+
 def bench_netlist(run, bench, word):
     """'schematic, biquad 2 extracted' where the bench's cells.spice holds the extracted biquad 2
     (any of its corners), else values.csv's word."""
@@ -417,7 +437,7 @@ def build(run, a):
         raise DatasheetError(f"values.csv has rows that {CONFIG} lacks: {', '.join(unknown)}")
     for r in rows:
         bench = r["figure"].split(".", 1)[0]
-        got = values.get(r["name"], {})
+        got = values.get(r["name"], {}) or figures_from_folders(run, r)
         item = rep["items"].get(r["name"])
         if r.get("about", r["name"]) in status:
             st = status[r.get("about", r["name"])].replace(" on the schematic", "")

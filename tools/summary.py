@@ -128,7 +128,11 @@ def main(argv):
             "xschem netlists of the leaves and kit models; biquad 2 of the filter from its extracted "
             "layout (capacitance only) wherever a bench holds the filter, as the netlist column says")
     lines = [f"From `signoff run {config}` at commit {commit}, {when:%Y-%m-%d %H:%M} UTC: {what}. "
-             "Nothing here is from the model. A row with samples gives the nominal figure and, in "
+             + ("Nothing here is from the model. " if kind_of(config) == "analog" else
+                "Rows search and model_amp are from the real-number model (model/, its parameters "
+                "written by benches/model_search.py from block runs; the netlist column's word is "
+                "signoff's); the logic rows from Icarus and OpenROAD; the rest from transistors. ")
+             + "A row with samples gives the nominal figure and, in "
              "brackets, the range over its fixed mismatch seeds. "
              "Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.", "",
              "| row | limit | " + " | ".join(corners) + " | unit | netlist | status |",

@@ -45,7 +45,7 @@ signoff run of `.ci/run` on a clean clone at commit 7d22271, schematic with biqu
 clean clone with an empty HOME at commit 1a76690: 13.1 min wall, `make deps` installed matplotlib).
 
 <!-- results: begin (written by tools/summary.py from the last signoff run; do not edit) -->
-From `signoff run signoff/bident_sine.toml` at commit 7d22271 (.ci/run on a clean clone, empty HOME: 130 passed, 0 failed, 29.3 min), 2026-12-23 12:36 UTC: xschem netlists of the leaves and kit models; biquad 2 of the filter from its extracted layout (capacitance only) wherever a bench holds the filter, as the netlist column says. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
+From `signoff run signoff/bident_sine.toml` at commit e56524f, 2026-12-23 19:27 UTC: xschem netlists of the leaves and kit models; biquad 2 of the filter from its extracted layout (capacitance only) wherever a bench holds the filter, as the netlist column says. Rows search and model_amp are from the real-number model (model/, its parameters written by benches/model_search.py from block runs; the netlist column's word is signoff's); the logic rows from Icarus and OpenROAD; the rest from transistors. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -64,13 +64,13 @@ From `signoff run signoff/bident_sine.toml` at commit 7d22271 (.ci/run on a clea
 | main_tt | <= -42 | -52.57 |  |  | dBc | schematic, biquad 2 extracted | met |
 | main | >= 50 | 117.3 | 100.5 | 70.83 | mV | schematic, biquad 2 extracted | met |
 | main_logic | >= 3 | 6 | 5 | 8 | codes | schematic, biquad 2 extracted | met |
-| search | <= 1 | no bench | no bench | no bench | codes |  | no bench |
-| model_amp | <= 1 | no bench |  |  | dB |  | no bench |
-| logic_bench | <= 0 | no bench |  |  | checks |  | no bench |
-| logic_reset | <= 0 | no bench |  |  | outputs |  | no bench |
-| flow_drc | <= 0 | no bench |  |  | violations |  | no bench |
-| flow_setup | >= 0 | no bench |  |  | ns |  | no bench |
-| flow_hold | >= 0 | no bench |  |  | ns |  | no bench |
+| search | <= 1 | nominal not run [20 seeds: 1 .. 3; 17 outside; 2 no value] | nominal not run [20 seeds: 1 .. 3; 18 outside; 1 no value] | nominal not run [20 seeds: 1 .. 3; 18 outside] | codes | schematic | missed, no value |
+| model_amp | <= 1 | 0.153 |  |  | dB | schematic | met |
+| logic_bench | <= 0 | 0 |  |  | checks | schematic | met |
+| logic_reset | <= 0 | 0 |  |  | outputs | schematic | met |
+| flow_drc | <= 0 | 0 |  |  | violations | schematic | met |
+| flow_setup | >= 0 | 297.4 |  |  | ns | schematic | met |
+| flow_hold | >= 0 | 0.1321 |  |  | ns | schematic | met |
 | osc_hold_drift | >= -2 and <= 2 | -0.1376 | -0.261 | 0.1938 | % | schematic | met |
 | osc_hold_drift_mc | >= -2 and <= 2 | -0.1376 [10 seeds: -0.844 .. 1.004] |  |  | % | schematic | met |
 | ota_in_tail | >= 0 | 172.3 | 20.74 | 323.5 | mV | schematic | met |
@@ -98,34 +98,47 @@ Missed figures are in bold. Wall time of each bench's run (minutes, the runs sha
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| osc_span | 0.6 | 0.6 | 0.7 |
-| osc_start | 0.2 | 0.2 | 0.2 |
-| osc_cm | 0.0 | 0.1 | 0.1 |
+| osc_span | 1.0 | 0.9 | 1.0 |
+| osc_start | 0.3 | 0.3 | 0.4 |
+| osc_cm | 0.1 | 0.1 | 0.1 |
 | vi_loop | 0.0 | 0.0 | 0.0 |
-| osc_hold | 2.3 | 2.1 | 2.3 |
-| cmfb | 1.2 | 1.3 | 1.1 |
-| filter_ac | 0.3 | 0.3 | 0.2 |
+| osc_hold | 2.7 | 2.3 | 2.5 |
+| cmfb | 1.6 | 1.9 | 1.4 |
+| filter_ac | 0.2 | 0.3 | 0.2 |
 | load_sweep | no row: not run | no row: not run | no row: not run |
 | ota_lin | 0.0 | 0.0 | 0.0 |
-| ota_in_tri | 0.8 | 0.8 | 0.9 |
-| pkdet_step | 1.4 | 1.4 | 1.3 |
-| pkdet_droop | 0.8 | 0.8 | 0.8 |
+| ota_in_tri | 0.8 | 0.8 | 0.8 |
+| pkdet_step | 1.2 | 1.2 | 1.1 |
+| pkdet_droop | 0.8 | 0.8 | 0.7 |
 | logic_smoke | no row: not run | no row: not run | no row: not run |
-| chain_200k | 3.2 | 2.7 | 4.0 |
-| chain_1m | 2.6 | 3.2 | 3.4 |
-| ref_200k | 0.9 | 0.8 | 1.4 |
-| ref_1m | 0.8 | 1.4 | 1.7 |
-| whole | 12.6 | 11.8 | 16.8 |
-| osc_reg | 7.6 | 7.2 | 8.0 |
+| chain_200k | 5.7 | 4.5 | 6.0 |
+| chain_1m | 4.9 | 5.6 | 6.0 |
+| ref_200k | 0.9 | 0.7 | 1.3 |
+| ref_1m | 0.7 | 1.2 | 1.1 |
+| model_search | not run | not run | not run |
+| model_agree | 5.0 | not run | not run |
+| logic_tb | 1.7 | not run | not run |
+| flow | 3.5 | not run | not run |
+| whole | 15.5 | 14.7 | 20.7 |
+| osc_reg | 8.4 | 7.9 | 8.6 |
 | bias_startup | 0.0 | 0.0 | 0.0 |
+| chain_100k | no row: not run | no row: not run | no row: not run |
+| chain_500k | no row: not run | no row: not run | no row: not run |
+| chain_100k_c32 | no row: not run | no row: not run | no row: not run |
+| chain_200k_c32 | no row: not run | no row: not run | no row: not run |
+| chain_500k_c32 | no row: not run | no row: not run | no row: not run |
+| chain_1m_c32 | no row: not run | no row: not run | no row: not run |
+| pkdet_params | no row: not run | no row: not run | no row: not run |
 <!-- results: end -->
 
 What stands open is in `signoff/pending`, each with its best figure: osc_irregular at ff_hot
 (runt tone periods that follow the simulator's time step, docs/notes/osc-latch-timestep.md),
 ota_hd2 (the OTA's HD2 under mismatch, D9), pkdet_offset_mc (the detector over 20 seeds, D4), the
 reference code over seeds (D10: inside 6 .. 57 at every corner and over the seeds at tt, not over
-the seeds at ff_hot; one 200 kHz seed gives no value), and the rows of the model, the logic bench and the flow, which are
-not built. The design review's findings D1-D10 and what shows each: `docs/review.md`; the
+the seeds at ff_hot; one 200 kHz seed gives no value), and the search on the model (row search:
+it ends 1 .. 3 codes above the reference code because the filter's gain rises with the code,
+docs/notes/model-search-gain-slope.md). The model's amplitude, the logic bench and the flow are
+met. The design review's findings D1-D10 and what shows each: `docs/review.md`; the
 crossings: `docs/crossings.md`; the chain over mismatch seeds: `docs/mc.md`.
 
 ## Layout
@@ -145,7 +158,7 @@ simulates biquad 2 extracted, biquads 1 and 3 from their schematics. The PNG is 
 `layout/plot.py` from the GDS that `make layout` writes. Design notes: `docs/notes/layout-*.md`.
 
 <!-- results biquad: begin (written by tools/summary.py from the last signoff run; do not edit) -->
-From `signoff run signoff/biquad.toml` at commit 7d22271 (the same .ci/run), 2026-12-23 12:37 UTC: the drawn cell's extracted layout (Magic, capacitance only) and kit models. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
+From `signoff run signoff/biquad.toml` at commit e56524f, 2026-12-23 19:27 UTC: the drawn cell's extracted layout (Magic, capacitance only) and kit models. Nothing here is from the model. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
