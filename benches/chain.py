@@ -169,10 +169,10 @@ def supplies(itun, blocks):
             + f"iitun vsup itun {itun:.6e}\nritun itun 0 100meg\ncitun itun 0 1p\n")
 
 
-def osc_frequency(itun, cpu, tag, periods):
-    """Transient of the bias block and the oscillator alone at I_TUN, from RST_N's release at
-    0.5 us; f from the last `periods` whole periods of VCP - VCN. ITUN_CP sinks its copy from a
-    pfet diode of the DAC's input size (dac6's XMPIN). The record is `periods` + 6 expected
+def osc_record(itun, cpu, tag, periods):
+    """(t, VCP - VCN) of a transient of the bias block and the oscillator alone at I_TUN, from
+    RST_N's release at 0.5 us. ITUN_CP sinks its copy from a pfet diode of the DAC's input size
+    (dac6's XMPIN). The record is `periods` + 6 expected
     periods plus 2 us, which leaves room for the start (< 5 us at 1 MHz, osc_start). 250 points
     a period place a crossing to well under 0.1 % of a period."""
     f_guess = itun * HZ_PER_AMP
@@ -202,24 +202,28 @@ wrdata osc_{tag}.txt v(vcp) v(vcn)
 """
     ngspice(f"osc_{tag}", body, cpu)
     names, cols = spectrum.read_wrdata(os.path.join(env("SIGNOFF_DIR"), f"osc_{tag}.txt"))
-    t = cols[names[0]]
-    _, _, f = spectrum.whole_periods(t, cols[names[1]] - cols[names[2]], periods)
+    return cols[names[0]], cols[names[1]] - cols[names[2]]
+
+
+def osc_frequency(itun, cpu, tag, periods):
+    """f_osc from the last `periods` whole periods of osc_record's VCP - VCN (each period within
+    10 % of their mean, spectrum.whole_periods)."""
+    t, v = osc_record(itun, cpu, tag, periods)
+    _, _, f = spectrum.whole_periods(t, v, periods)
     return f
 
 
-def ac_centres(itun, codes, cpu, tag):
-    """Centre frequency of the filter's AC response at each code, in one ngspice run: bias,
-    oscillator (held in reset), dac6, filter, detector and the kit buffers as in the core, the
-    code on the buffers' inputs, the 0.5 pF a side pin load; the peak of |OUTP - OUTN| for a 1 V
-    differential input, placed by spectrum.ac_peak on a sweep of 100 points a decade over
-    f_nominal/2.5 .. 2.5 f_nominal (f0 spans 0.6 .. 1.45 f_osc over the codes and corners)."""
-    f_nom = itun * HZ_PER_AMP
+def ac_deck(itun, f_nom, codes, per_decade, prefix):
+    """The AC deck's body: bias, oscillator (held in reset), dac6, filter, detector and the kit
+    buffers as in the core, the code on the buffers' inputs (an alterparam and reset a code),
+    the 0.5 pF a side pin load, a 1 V differential drive at VDD/2; |OUTP - OUTN| in dB over
+    f_nom/2.5 .. 2.5 f_nom at per_decade points a decade, written to PREFIX_<code>.txt."""
     steps = ""
     for code in codes:
         sets = "".join(f"alterparam c{i}={v}\n" for i, v in enumerate(bits(code)))
-        steps += (f"{sets}reset\nac dec 100 {f_nom / 2.5:.4e} {f_nom * 2.5:.4e}\n"
-                  f"let g = vdb(outp, outn)\nwrdata ac_{code}.txt g\n")
-    body = f"""
+        steps += (f"{sets}reset\nac dec {per_decade} {f_nom / 2.5:.4e} {f_nom * 2.5:.4e}\n"
+                  f"let g = vdb(outp, outn)\nwrdata {prefix}_{code}.txt g\n")
+    return f"""
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
 {supplies(itun, ["bias", "osc", "dac", "filt", "pkd", "buf"])}* the oscillator held in reset; CAPSEL low
 vrst rst_n 0 0
@@ -249,6 +253,16 @@ set wr_vecnames
 set numdgt=10
 {steps}.endc
 """
+
+
+def ac_centres(itun, codes, cpu, tag):
+    """Centre frequency of the filter's AC response at each code, in one ngspice run: bias,
+    oscillator (held in reset), dac6, filter, detector and the kit buffers as in the core, the
+    code on the buffers' inputs, the 0.5 pF a side pin load; the peak of |OUTP - OUTN| for a 1 V
+    differential input, placed by spectrum.ac_peak on a sweep of 100 points a decade over
+    f_nominal/2.5 .. 2.5 f_nominal (f0 spans 0.6 .. 1.45 f_osc over the codes and corners)."""
+    f_nom = itun * HZ_PER_AMP
+    body = ac_deck(itun, f_nom, codes, 100, "ac")
     ngspice(f"ac_{tag}", body, cpu)
     out = {}
     for code in codes:

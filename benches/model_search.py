@@ -5,7 +5,7 @@ it in Icarus (architecture.md, benches table; design review R7 and S2).
 model_search (row search: every corner, 20 fixed seeds), in $SIGNOFF_DIR, for each of two
 tones, I_TUN = 1.85 uA (about 1 MHz) and 0.17 uA (about 100 kHz), eq. (1):
   1. the oscillator alone (bias and osc, the core's own instances): f_osc from the median
-     period and the triangle's height dV (benches/chain.py osc_frequency's record; periods more
+     period and the triangle's height dV (benches/chain.py osc_record; periods more
      than 5 % off the median are printed as osc_odd_periods);
   2. the DAC's bit currents: dac6 after bias and osc, RST_N low, an operating point at code 0,
      at each bit alone and at 63; w_i = I(VDD_DAC) at bit i alone less at code 0 (dac6's
@@ -96,17 +96,11 @@ def median_periods(t, v, least):
 
 
 def osc_point(itun, cpu, tag):
-    """(f_osc, dV, odd periods) of the oscillator alone at I_TUN: chain.osc_frequency's deck
-    (bias and osc, the core's own instances, OSC_PERIODS + 6 periods and 2 us). Its own measure
+    """(f_osc, dV, odd periods) of the oscillator alone at I_TUN: chain.osc_record's transient
+    (bias and osc, the core's own instances, OSC_PERIODS + 6 periods and 2 us). chain's measure
     of whole periods stops on one unequal period; here f is taken from the median period and
     dV, the triangle's height, as half the peak-to-peak of VCP - VCN over the same periods."""
-    try:
-        chain.osc_frequency(itun, cpu, tag, OSC_PERIODS)
-    except spectrum.MeasureError:
-        pass          # the record is written; it is measured below, and fails there if short
-    names, cols = spectrum.read_wrdata(os.path.join(chain.env("SIGNOFF_DIR"), f"osc_{tag}.txt"))
-    t = cols[names[0]]
-    v = cols[names[1]] - cols[names[2]]
+    t, v = chain.osc_record(itun, cpu, tag, OSC_PERIODS)
     f, odd, t0, t1 = median_periods(t, v, OSC_PERIODS)
     seg = v[(t >= t0) & (t <= t1)]
     return f, float(seg.max() - seg.min()) / 2, odd
@@ -118,7 +112,7 @@ def dac_bits(itun, cpu, tag):
     codes = [0] + [1 << b for b in range(6)] + [63]
     steps = ""
     for c in codes:
-        steps += "".join(f"alterparam c{i}={(c >> i) & 1}\n" for i in range(6))
+        steps += "".join(f"alterparam c{i}={v}\n" for i, v in enumerate(chain.bits(c)))
         steps += f"reset\nop\nprint i(vdd_dac)\n"
     body = f"""
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
@@ -155,43 +149,10 @@ def dac_weights(vals):
 
 
 def ac_run(itun, f_nom, codes, cpu, tag):
-    """{code: (freq array, gain dB array)} of |OUTP - OUTN| for a 1 V differential input: the
-    deck of chain.ac_centres (the core's instances, the pin load), 200 points a decade over
+    """{code: (freq array, gain dB array)} of |OUTP - OUTN| for a 1 V differential input:
+    chain.ac_deck (the core's instances, the pin load) at 200 points a decade over
     f_nom / 2.5 .. 2.5 f_nom, one ngspice run."""
-    steps = ""
-    for code in codes:
-        sets = "".join(f"alterparam c{i}={v}\n" for i, v in enumerate(chain.bits(code)))
-        steps += (f"{sets}reset\nac dec 200 {f_nom / 2.5:.4e} {f_nom * 2.5:.4e}\n"
-                  f"let g = vdb(outp, outn)\nwrdata ac_{tag}_{code}.txt g\n")
-    body = f"""
-.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
-{chain.supplies(itun, ["bias", "osc", "dac", "filt", "pkd", "buf"])}* the oscillator held in reset; CAPSEL low
-vrst rst_n 0 0
-vcapsel capsel 0 0
-vc0 ci0 0 {{c0*vdd}}
-vc1 ci1 0 {{c1*vdd}}
-vc2 ci2 0 {{c2*vdd}}
-vc3 ci3 0 {{c3*vdd}}
-vc4 ci4 0 {{c4*vdd}}
-vc5 ci5 0 {{c5*vdd}}
-* the detector's controls into their buffers: no clear, tracking, HIT clear off, update on
-vclr clr_i 0 0
-vtrack track_i 0 {{vdd}}
-vfclr fclr_i 0 0
-vupd upd_i 0 {{vdd}}
-* AC drive of the filter's input, differential 1 V, common mode VDD/2
-vfinp finp 0 dc {{vdd/2}} ac 0.5
-vfinn finn 0 dc {{vdd/2}} ac -0.5
-{chain.core_lines(["xbias", "xosc", "xdac", "xfilt", "xpkd", "xbc0", "xbc1", "xbc2", "xbc3", "xbc4",
-                   "xbc5", "xbclr", "xbtrk", "xbfcl", "xbupd"])}* pin load: 0.5 pF per side
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=10
-{steps}.endc
-"""
+    body = chain.ac_deck(itun, f_nom, codes, 200, f"ac_{tag}")
     chain.ngspice(f"ac_{tag}", body, cpu)
     out = {}
     for code in codes:
