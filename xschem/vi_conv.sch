@@ -8,10 +8,12 @@ T {vi_conv: the current-division V-I converter of the oscillator (eq. 1).
 Two feedback amplifiers force VH on node T and VL on node B (their sense inputs TFB, BFB are ports, tied to
 T and B in spice/osc.spice, so that vi_loop can break each loop at a gate): I_R1 = (VH - VL)/R1 = 0.36 V / 100 kohm = 3.6 uA (typical).
 A weak-inversion translinear loop divides it: V_GS(MTUN) + V_GS(MR1C) = V_GS(MIB) + V_GS(MOUT), sources of
-MTUN/MIB on node r and of MOUT/MR1C on node s, so the body effect cancels:
+MTUN/MIB on node r and of MOUT/MR1C on node s, so the body effect cancels. MTUN and MIB are self-cascoded (each a 40/2
+lower half under a 40/1 lvt upper half, gates common), so both sit at one small VDS and the DAC's copy MTCP can be held at MTUN's:
 I_out = (I_R1/2) I_TUN / (I_B/2) = (dV/R1)(I_TUN/I_B): 72 nA at 0.1 uA .. 3.6 uA at 5 uA.
 Outputs: ISRC sources +I_chg, ISNK sinks the sink diode's current (0.95 I_chg + ITRIM, ITRIM from osc_cm 0 .. 0.1 I_chg),
-ITP, ITI, ITC sink 0.07, 0.03, 0.02 I_chg for osc_cm's pairs, ITUN_CP sinks a 1:1 copy of I_TUN for the filter's DAC.
+ITP, ITI, ITC sink 0.07, 0.03, 0.02 I_chg for osc_cm's pairs, ITUN_CP sinks a 1:1 copy of I_TUN for the filter's DAC
+(MTCP under MTCPC, the same composite as MTUN's, so the copy does not follow the DAC's diode level).
 Budget <= 15 uA: I_R1 3.6 + I_R1/2 1.8 + I_B/2 2.5 + amplifiers 2 x ~1.2 + output mirror ~3 I_chg.} -40 -760 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -460 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -430 0 0 {name=p2 lab=VSS}
@@ -147,13 +149,17 @@ C {devices/lab_pin.sym} 1280 -360 0 0 {name=l124 lab=VBP}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l62 lab=g4}
 C {devices/lab_pin.sym} 1320 -360 0 1 {name=l125 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MTUN W=40 L=2 model=nfet_01v8 spiceprefix=X}
-T {W/L = 40/2: the ITUN diode; weak to moderate inversion (VGS 0.40 .. 0.56 V over 0.1 .. 5 uA)} 940 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 -130 0 1 {name=l64 lab=ITUN}
+T {W/L = 40/2: lower half of the ITUN diode (gate ITUN, drain tb under MTUNC); weak to moderate inversion
+(VGS 0.38 .. 0.75 V over 0.1 .. 5 uA and the corners). MTUNC holds its VDS at 0.11 .. 0.13 V (3 .. 6 U_T), low
+enough that MTCP's cascode can follow it at every corner} 940 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=l64 lab=tb}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l65 lab=ITUN}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l66 lab=r}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l67 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MOUT W=40 L=2 model=nfet_01v8 spiceprefix=X}
-T {W/L = 40/2: matched to MTUN, carries I_out = I_R1 I_TUN / I_B} 1140 -60 0 0 0.2 0.2 {}
+T {W/L = 40/2: matched to MTUN, carries I_out = I_R1 I_TUN / I_B. Not self-cascoded: its VDS (dout - s, 0.05 .. 1.34 V)
+is not MTUN's (~0.12 V), so by DIBL the converter's gain still rises toward low I_TUN (+4 % at 0.2 against 2 uA, tt), as
+before; the filter's own f0 per I_C rises more (docs/notes/filter-dac-copy-cascode.md)} 1140 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -130 0 1 {name=l68 lab=dout}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l69 lab=ITUN}
 C {devices/lab_pin.sym} 1120 -70 0 1 {name=l70 lab=s}
@@ -165,8 +171,9 @@ C {devices/lab_pin.sym} 1280 -100 0 0 {name=l73 lab=g4}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l74 lab=s}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l75 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=MIB W=40 L=2 model=nfet_01v8 spiceprefix=X}
-T {W/L = 40/2: the I_B/2 diode, matched to MTUN} 1540 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 -130 0 1 {name=l76 lab=g4}
+T {W/L = 40/2: lower half of the I_B/2 diode (gate g4, drain ibb under MIBC), matched to MTUN at the same
+small VDS} 1540 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 -130 0 1 {name=l76 lab=ibb}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l77 lab=g4}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l78 lab=r}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l79 lab=VSS}
@@ -187,11 +194,38 @@ C {devices/lab_pin.sym} 880 100 0 0 {name=l87 lab=r}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l89 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MTCP W=40 L=2 model=nfet_01v8 spiceprefix=X}
-T {W/L = 40/2: 1:1 copy of I_TUN for the DAC (ITUN_CP), matched to MTUN, same source node r} 740 140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 720 70 0 1 {name=l90 lab=ITUN_CP}
+T {W/L = 40/2: 1:1 copy of I_TUN for the DAC, matched to MTUN: same gate, same source r, and its drain tcb held at
+MTUN's drain tb by MTCPC. Alone with its drain on ITUN_CP it sat at VDS 0.95 V against MTUN's 0.50 V (0.1 uA, tt)
+and copied +9 % (tt), +18 % (ff_hot) at 0.1 uA, -10 % at ss_cold, 5 uA (VDS 0.19 V): DIBL in weak inversion
+(docs/notes/filter-dac-copy-cascode.md)} 740 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 720 70 0 1 {name=l90 lab=tcb}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l91 lab=ITUN}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l92 lab=r}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l93 lab=VSS}
+T {--- self-cascode upper halves of MTUN, MTCP and MIB ---} 1900 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -300 0 0 {name=MTUNC W=40 L=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L = 40/1 lvt, gate and drain on ITUN: upper half of the input diode. Its lower threshold leaves MTUN
+0.11 .. 0.13 V of VDS over 0.1 .. 5 uA and the corners; ITUN's level is as before (0.75 .. 1.33 V)} 1940 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1920 -330 0 1 {name=l310 lab=ITUN}
+C {devices/lab_pin.sym} 1880 -300 0 0 {name=l311 lab=ITUN}
+C {devices/lab_pin.sym} 1920 -270 0 1 {name=l312 lab=tb}
+C {devices/lab_pin.sym} 1920 -300 0 1 {name=l313 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -100 0 0 {name=MTCPC W=40 L=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L = 40/1 lvt, gate on ITUN, matched to MTUNC: at the same current and source level it holds tcb at tb, so
+MTCP's VDS is MTUN's whatever ITUN_CP does (the DAC's pfet diode, 0.76 .. 1.81 V). A cascode at ITUN's own level
+(the stacked-diode mirror) has no room: ITUN_CP sits below ITUN at ss_cold at every current and at tt above ~3 uA.
+Least headroom at ss_cold, 5 uA: VDS ~65 mV (3 U_T), copy still within 0.6 %} 1940 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1920 -130 0 1 {name=l314 lab=ITUN_CP}
+C {devices/lab_pin.sym} 1880 -100 0 0 {name=l315 lab=ITUN}
+C {devices/lab_pin.sym} 1920 -70 0 1 {name=l316 lab=tcb}
+C {devices/lab_pin.sym} 1920 -100 0 1 {name=l317 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 100 0 0 {name=MIBC W=40 L=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L = 40/1 lvt, gate and drain g4, matched to MTUNC: keeps MIB at MTUN's VDS. Without it MTUN's lower VDS
+alone raised I_out by ~11 % at 0.1 uA (tt); with it the converter's gain moves by 2 % at most (lower at 0.1 uA)} 1940 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1920 70 0 1 {name=l318 lab=g4}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l319 lab=g4}
+C {devices/lab_pin.sym} 1920 130 0 1 {name=l320 lab=ibb}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=l321 lab=VSS}
 T {--- output mirrors: +I_chg, sink, osc_cm tail ---} 1000 260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MOD W=8 L=8 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L = 8/8 lvt: diode of I_out; L = 8 keeps DIBL low in weak inversion (72 nA at 0.1 uA), so the copies at a larger VSD stay within ~2 % over the tuning range} 1040 360 0 0 0.2 0.2 {}
