@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 920 100 0 1 {name=l89 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MTCP W=40 L=2 model=nfet_01v8 spiceprefix=X}
 T {W/L = 40/2: 1:1 copy of I_TUN for the DAC, matched to MTUN: same gate, same source r, and its drain tcb held at
 MTUN's drain tb by MTCPC. Alone with its drain on ITUN_CP it sat at VDS 0.95 V against MTUN's 0.50 V (0.1 uA, tt)
-and copied +9 % (tt), +18 % (ff_hot) at 0.1 uA, -10 % at ss_cold, 5 uA (VDS 0.19 V): DIBL in weak inversion
+and copied +9 % (tt), +17 % (ff_hot) at 0.1 uA, -10 % at ss_cold, 5 uA (VDS 0.19 V): DIBL in weak inversion
 (docs/notes/filter-dac-copy-cascode.md)} 740 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 70 0 1 {name=l90 lab=tcb}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l91 lab=ITUN}
