@@ -46,6 +46,15 @@ TARGETS = {"100k": 100e3, "200k": 200e3, "500k": 500e3, "1m": 1e6}
 HZ_PER_AMP = 0.5e12          # eq. (1): f_osc = I_TUN / (2 I_B R1 C_o), 0.5 MHz/uA
 SETTLE_PERIODS = 14          # oscillator start (< 5 us at 1 MHz) plus 3 biquads, 2Q/w0 each
 MEASURE_PERIODS = 8
+# The AC decks' operating point when Newton, gmin stepping and source stepping all fail: ngspice
+# then runs a transient from every node at 0 V with the supply on (its transient op) and keeps the
+# last point. Its default length, 10 us, ended the filter's power-up at ss_cold, 0.17 uA, code 0
+# (seed 8) while dac6's lines still charged: I_C 93 pA against 132 nA, every OTA unbiased, the
+# AC gain -265 dB (design review D18, docs/notes/filter-dead-op.md). The power-up at 0.1 uA settles
+# within ~0.1 ms (benches/filter_powerup.sp); 1 ms at steps of at most 1 us leaves ten times that.
+# Where Newton or a stepping converges the line changes nothing.
+OPTRAN = "optran 1 1 1 1u 1m 0"
+MIN_PEAK_DB = -30.0          # an AC peak under this is no working operating point: the bench fails
 
 
 class BenchError(Exception):
@@ -173,8 +182,10 @@ def osc_record(itun, cpu, tag, periods):
     """(t, VCP - VCN) of a transient of the bias block and the oscillator alone at I_TUN, from
     RST_N's release at 0.5 us. ITUN_CP sinks its copy from a pfet diode of the DAC's input size
     (dac6's XMPIN). The record is `periods` + 6 expected
-    periods plus 2 us, which leaves room for the start (< 5 us at 1 MHz, osc_start). 250 points
-    a period place a crossing to well under 0.1 % of a period."""
+    periods plus 2 us, which leaves room for the start (< 5 us at 1 MHz, osc_start). The step is a
+    1000th of a period: at a 250th the record lost or halted a period at 0.15 .. 0.45 uA (tt,
+    ff_hot), the simulator's latch effect of docs/notes/osc-latch-timestep.md, and ref_100k and
+    ref_200k gave no value (docs/notes/filter-dac-copy-cascode.md); a 1000th gave every period."""
     f_guess = itun * HZ_PER_AMP
     t_end = (periods + 6) / f_guess + 2e-6
     body = f"""
@@ -196,7 +207,7 @@ cfinn vcn 0 25f
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-tran {1 / f_guess / 250:.4e} {t_end:.4e} 0 {1 / f_guess / 250:.4e}
+tran {1 / f_guess / 1000:.4e} {t_end:.4e} 0 {1 / f_guess / 1000:.4e}
 wrdata osc_{tag}.txt v(vcp) v(vcn)
 .endc
 """
@@ -217,7 +228,9 @@ def ac_deck(itun, f_nom, codes, per_decade, prefix):
     """The AC deck's body: bias, oscillator (held in reset), dac6, filter, detector and the kit
     buffers as in the core, the code on the buffers' inputs (an alterparam and reset a code),
     the 0.5 pF a side pin load, a 1 V differential drive at VDD/2; |OUTP - OUTN| in dB over
-    f_nom/2.5 .. 2.5 f_nom at per_decade points a decade, written to PREFIX_<code>.txt."""
+    f_nom/2.5 .. 2.5 f_nom at per_decade points a decade, written to PREFIX_<code>.txt.
+    The operating point's last resort is the settled power-up (OPTRAN, set once before the
+    first reset: the times outlast a reset, the three switches return to their defaults)."""
     steps = ""
     for code in codes:
         sets = "".join(f"alterparam c{i}={v}\n" for i, v in enumerate(bits(code)))
@@ -251,8 +264,19 @@ cloadn outn 0 0.5p
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
+* last resort of the operating point: the power-up from 0 V, settled (OPTRAN in benches/chain.py)
+{OPTRAN}
 {steps}.endc
 """
+
+
+def live_centre(freq, gain_db, code):
+    """spectrum.ac_peak of one code's AC response, (f0, peak dB); a peak under MIN_PEAK_DB is
+    no working operating point and fails the bench."""
+    f0, gdb = spectrum.ac_peak(freq, gain_db)
+    if not gdb >= MIN_PEAK_DB:
+        raise BenchError(f"code {code}'s AC peak is {gdb:.1f} dB: no working operating point")
+    return f0, gdb
 
 
 def ac_centres(itun, codes, cpu, tag):
@@ -267,7 +291,7 @@ def ac_centres(itun, codes, cpu, tag):
     out = {}
     for code in codes:
         names, cols = spectrum.read_wrdata(os.path.join(env("SIGNOFF_DIR"), f"ac_{code}.txt"))
-        out[code] = spectrum.ac_peak(cols[names[0]], cols[names[1]])[0]
+        out[code] = live_centre(cols[names[0]], cols[names[1]], code)[0]
     return out
 
 

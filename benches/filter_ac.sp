@@ -52,6 +52,11 @@ xf vddf 0 inp inn outp outn capsel iref vbp vcm icp filter
 clp outp 0 0.5p
 cln outn 0 0.5p
 .control
+* last resort of the operating point, after Newton, gmin and source stepping: ngspice's transient
+* from every node at 0 V with the supply on, run for 1 ms (ten times the filter's power-up at
+* 0.1 uA) in place of its default 10 us, which ended the power-up before dac6's lines had settled
+* and left the filter unbiased (design review D18, docs/notes/filter-dead-op.md)
+optran 1 1 1 1u 1m 0
 op
 let idd_filter_ua = -i(vdf)*1e6
 let idd_dac_ua = -i(vdd6)*1e6
@@ -86,10 +91,16 @@ if fpeak > $f2*0.9995
   let peak_ok = 0
 end
 let f0_khz = fpeak/1e3
-* no peak inside the sweeps: the figures are withdrawn, so the run gives no value
+* no peak inside the sweeps, or a peak under -30 dB (no working operating point; the working
+* filter gives about -9 dB): the figures are withdrawn, so the run gives no value
 if peak_ok < 0.5
   echo "Error: filter_ac found no bandpass peak inside its sweeps"
   unlet f0_khz gain_db fpeak
+else
+  if gain_db < -30
+    echo "Error: filter_ac's peak is under -30 dB: no working operating point"
+    unlet f0_khz gain_db fpeak
+  end
 end
 * --- measure: bandpass peak (end)
 let k = 0.7 + 0.7*code/63

@@ -184,6 +184,19 @@ class BandpassPeak(unittest.TestCase):
         self.assertIn('Error', out)
         self.assertNotIn('f0_khz', figs)
 
+    def test_dead_operating_point_fails(self):
+        # a peak at -60 dB is no working filter (design review D18: -265 dB from an unsettled
+        # operating point); the figures are withdrawn
+        figs, out = self.peak(clean=False, kout=1e-3)
+        self.assertIn('no working operating point', out)
+        self.assertNotIn('f0_khz', figs)
+        self.assertNotIn('gain_db', figs)
+
+    def test_low_but_live_peak_passes(self):
+        # -28 dB is above the -30 dB floor: measured, not refused
+        figs, out = self.peak(kout=0.04)
+        self.assertAlmostEqual(figs['gain_db'], 20 * math.log10(0.04), delta=0.02, msg=out[-1500:])
+
 
 class MarginsAndCompression(unittest.TestCase):
     block = measure_block('benches/ota_in_tri.sp', 'margins and compression over whole periods')
