@@ -44,11 +44,11 @@ xs2n B2N CAPSEL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 
 
 * The OTA of xschem/ota.sch (current-division, eq. 2), devices only.
 .subckt biquad2_ota VDD VSS INP INN OUTP OUTN VBT ICP VCMFB
-* input pair: drawn as two 2 x 4/0.5 halves, A B B A with M2
-XM1 D1 INP S1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=1
+* input pair (64/0.5: reason in xschem/ota.sch)
+XM1 D1 INP S1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 * input pair, the other side
-XM2 D2 INN S2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=1
+XM2 D2 INN S2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 * tail, one 5 uA unit a side (mirrors VBT)
 XMT1 S1 VBT VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1
@@ -68,11 +68,11 @@ XMP3 E1 D1 S S sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=1
 * output pair, the other side
 XMP4 E2 D2 S S sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* output cascode
-XMPC3 OUTP VC E1 E1 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1
+* output cascode (80/2)
+XMPC3 OUTP VC E1 E1 sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 * output cascode, the other side
-XMPC4 OUTN VC E2 E2 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=1
+XMPC4 OUTN VC E2 E2 sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 * cascode gate: VC = Y - VSG of this diode
 XMPX VC VC Y Y sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1
@@ -80,26 +80,40 @@ XMPX VC VC Y Y sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1
 * the diode's current from VBT
 XMNX VC VBT VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* output tail: two I_C units (ICP)
-XMT3 S ICP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1
+* output tail: I_C = 2 I_DAC a half, four DAC units in all (ICP)
+XMT3 S ICP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* output tail, second unit
-XMT4 S ICP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1
+* output tail, second half
+XMT4 S ICP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* output sink, gate from the node's CMFB
-XMN1 OUTP VCMFB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
+* output sink, gate from the node's CMFB (2/1)
+XMN1 F1 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 * output sink, the other side
-XMN2 OUTN VCMFB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
+XMN2 F2 VCMFB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* R_S between the pair's sources (72 kohm drawn; reason in xschem/ota.sch); RY from VDD
-XRS S2 S1 VSS sky130_fd_pr__res_high_po W=0.69 L=151 mult=1 m=1
+* sink cascode on VNC (16/0.5)
+XMNC1 OUTP VNC F1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+* the other side
+XMNC2 OUTN VNC F2 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+* R_S between the pair's sources (~134 kohm; reason in xschem/ota.sch); RY from VDD
+XRS S2 S1 VSS sky130_fd_pr__res_high_po W=0.69 L=280 mult=1 m=1
 XRY Y VDD VSS sky130_fd_pr__res_high_po W=0.69 L=46 mult=1 m=1
+* C_S across R_S, two halves in opposite senses (reason in xschem/ota.sch)
+XCS1 S1 S2 sky130_fd_pr__cap_mim_m3_1 W=2.83 L=2.83 MF=1 m=1
+XCS2 S2 S1 sky130_fd_pr__cap_mim_m3_1 W=2.83 L=2.83 MF=1 m=1
+* the sink cascodes' bias: I_DAC/8 from ICP into a 0.42/16 diode (reason in xschem/ota.sch)
+XMTV VNC ICP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XMNV VNC VNC VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 .ends
 
 * The CMFB loop of one node (xschem/cmfb.sch), devices only.
 .subckt biquad2_cmfb VDD VSS OUTP OUTN VCM ICP VCMFB
-* tail of the OUTP sense pair, I_C/2
+* tail of the OUTP sense pair, I_DAC/2
 XMTA TA ICP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 * tail of the OUTN sense pair
@@ -117,7 +131,7 @@ XMPC VSS OUTN TB VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1
 * VCM half of the OUTN pair
 XMPD VCMFB VCM TB VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* diode that sets the sinks' gate line
-XMND VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
+* diode that sets the sinks' gate line (0.5/1: a quarter of the sinks' 2/1)
+XMND VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 .ends

@@ -10,6 +10,9 @@ so that its sources stay >= 0.25 V above VSS at the trough (tails saturated), an
 P1/P2 sit 0.3 V below VDD so that the pair keeps VDS >= 0.2 V at the crest (design review R13).
 Its tails run from a local diode (VBP unit into W/L = 8/2) at half the overdrive of the VBN unit;
 that diode's gate line VBT is brought out for the tails of the filter's other OTAs.
+Its output tail is one DAC unit a side (I_C = I_DAC, half the ota cell's), and its output stage is
+the ota cell's at half width (P3/P4, cascodes, sinks and their cascodes on a local VNC), so every
+device of it runs at the ota cell's current density: Gm1/Gm2 of biquad 1 (g1) holds over the code (D12).
 Current: 4 I_B + 2 I_C + I_X = 25.6 uA at I_C = 2.22 uA (the input tails have their own diode).} -40 -760 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
@@ -79,25 +82,25 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l36 lab=D2}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l37 lab=D2}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l38 lab=Y}
 T {Translinear diode, matched to P1; gate node pole ~ 60 MHz with P4} 540 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 160 0 0 {name=MP3 W=100 L=0.5 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 160 0 0 {name=MP3 W=50 L=0.5 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l39 lab=S}
 C {devices/lab_pin.sym} 480 160 0 0 {name=l40 lab=D1}
 C {devices/lab_pin.sym} 520 190 0 1 {name=l41 lab=E1}
 C {devices/lab_pin.sym} 520 160 0 1 {name=l42 lab=S}
-T {Output pair, same size as the diodes: splits 2 I_C in the ratio (I_B + i)/(I_B - i), so i_out = (I_C/I_B) i (eq. 2); exact at the design centre where densities are near} 540 196 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 320 0 0 {name=MP4 W=100 L=0.5 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {Output pair, W/L = 50/0.5 lvt, half the diodes' width: splits 2 I_C in the ratio (I_B + i)/(I_B - i), so i_out = (I_C/I_B) i (eq. 2); at the ota cell's density (its P3/P4 carry twice the current at 100/0.5), so the translinear error tracks the other OTAs' over the code} 540 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 320 0 0 {name=MP4 W=50 L=0.5 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 290 0 1 {name=l43 lab=S}
 C {devices/lab_pin.sym} 480 320 0 0 {name=l44 lab=D2}
 C {devices/lab_pin.sym} 520 350 0 1 {name=l45 lab=E2}
 C {devices/lab_pin.sym} 520 320 0 1 {name=l46 lab=S}
 T {Output pair, matched to P3; well on S for the same slope factor as P1/P2} 540 356 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 480 0 0 {name=MPC3 W=20 L=0.5 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 480 0 0 {name=MPC3 W=40 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 450 0 1 {name=l47 lab=E1}
 C {devices/lab_pin.sym} 480 480 0 0 {name=l48 lab=VC}
 C {devices/lab_pin.sym} 520 510 0 1 {name=l49 lab=OUTP}
 C {devices/lab_pin.sym} 520 480 0 1 {name=l50 lab=E1}
-T {Output cascode, W/L = 20/0.5 lvt, well on its source: raises the output resistance from ~0.5 Mohm (P3 alone, Gm ro ~ 4) to ~10 Mohm} 540 516 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 640 0 0 {name=MPC4 W=20 L=0.5 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {Output cascode, W/L = 40/2 lvt, well on its source: the ota cell's 80/2 at half width (same density): output conductance ~1 % of Gm} 540 516 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 640 0 0 {name=MPC4 W=40 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 610 0 1 {name=l51 lab=E2}
 C {devices/lab_pin.sym} 480 640 0 0 {name=l52 lab=VC}
 C {devices/lab_pin.sym} 520 670 0 1 {name=l53 lab=OUTN}
@@ -108,7 +111,7 @@ C {devices/lab_pin.sym} 520 770 0 1 {name=l55 lab=Y}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l56 lab=VC}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l57 lab=VC}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l58 lab=Y}
-T {Cascode bias diode, W/L = 2/2 lvt in strong inversion: VC = Y - 0.65 V, so P3/P4 keep VSD ~ 0.25 V (VSG(PX) - VSG(PC3))} 540 836 0 0 0.2 0.2 {}
+T {Cascode bias diode, W/L = 2/2 lvt, as in the ota cell: P3/P4 keep VSD ~ VSG(PX) - VSG(PC3) ~ 0.2 V} 540 836 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 960 0 0 {name=MNX W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l59 lab=VC}
 C {devices/lab_pin.sym} 480 960 0 0 {name=l60 lab=VBT}
@@ -127,14 +130,14 @@ C {devices/lab_pin.sym} 480 1280 0 0 {name=l68 lab=ICP}
 C {devices/lab_pin.sym} 520 1310 0 1 {name=l69 lab=S}
 C {devices/lab_pin.sym} 520 1280 0 1 {name=l70 lab=VDD}
 T {Second I_C unit: the output tail is 2 I_C (separate instance)} 540 1316 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN1 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l71 lab=OUTP}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN1 W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l71 lab=F1}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l72 lab=VCMFB}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l74 lab=VSS}
-T {Output sink, W/L = 2/2: 2x the CMFB diode of the node (W/L = 1/2 at I_C/2), so it sinks I_C at balance; L = 2 for output resistance} 1040 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 160 0 0 {name=MN2 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 130 0 1 {name=l75 lab=OUTN}
+T {Output sink, W/L = 1/1: twice the W/L of the node's CMFB diode (0.5/1 at I_DAC/2), so it sinks I_C = I_DAC at balance, at the ota cell's density} 1040 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 160 0 0 {name=MN2 W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 130 0 1 {name=l75 lab=F2}
 C {devices/lab_pin.sym} 980 160 0 0 {name=l76 lab=VCMFB}
 C {devices/lab_pin.sym} 1020 190 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 1020 160 0 1 {name=l78 lab=VSS}
@@ -171,3 +174,27 @@ C {devices/lab_pin.sym} 1580 160 0 0 {name=l106 lab=VBTI}
 C {devices/lab_pin.sym} 1620 190 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 1620 160 0 1 {name=l108 lab=VSS}
 T {Input tails' diode, W/L = 32/2 at 5 uA: the tails T1/T2 copy it 1:1 at a lower overdrive than the shared VBT line gives} 1640 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MNC1 W=8 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l109 lab=OUTP}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l110 lab=VNC}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l111 lab=F1}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l112 lab=VSS}
+T {Sink cascode, W/L = 8/0.5 on VNC: the ota cell's 16/0.5 at half width} 2140 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=MNC2 W=8 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 130 0 1 {name=l113 lab=OUTN}
+C {devices/lab_pin.sym} 2080 160 0 0 {name=l114 lab=VNC}
+C {devices/lab_pin.sym} 2120 190 0 1 {name=l115 lab=F2}
+C {devices/lab_pin.sym} 2120 160 0 1 {name=l116 lab=VSS}
+T {Sink cascode, matched to NC1} 2140 196 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 320 0 0 {name=MTV W=2 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 290 0 1 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} 2080 320 0 0 {name=l118 lab=ICP}
+C {devices/lab_pin.sym} 2120 350 0 1 {name=l119 lab=VNC}
+C {devices/lab_pin.sym} 2120 320 0 1 {name=l120 lab=VDD}
+T {W/L = 2/2 lvt on ICP: I_DAC/8 into NV (as in the ota cell)} 2140 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 480 0 0 {name=MNV W=0.42 L=16 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 450 0 1 {name=l121 lab=VNC}
+C {devices/lab_pin.sym} 2080 480 0 0 {name=l122 lab=VNC}
+C {devices/lab_pin.sym} 2120 510 0 1 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 2120 480 0 1 {name=l124 lab=VSS}
+T {Cascode bias diode, W/L = 0.42/16 (as in the ota cell; at half the cascodes' current it gives twice the overdrive ratio, so N1 keeps more VDS)} 2140 516 0 0 0.2 0.2 {}
