@@ -181,7 +181,7 @@ def supplies(itun, blocks):
 def osc_record(itun, cpu, tag, periods):
     """(t, VCP - VCN) of a transient of the bias block and the oscillator alone at I_TUN, from
     RST_N's release at 0.5 us. ITUN_CP sinks its copy from a pfet diode of the DAC's input size
-    (dac6's XMPIN). The record is `periods` + 6 expected
+    (dac6's composite XMPIN under XMPINC). The record is `periods` + 6 expected
     periods plus 2 us, which leaves room for the start (< 5 us at 1 MHz, osc_start). The step is a
     1000th of a period: at a 250th the record lost or halted a period at 0.15 .. 0.45 uA (tt,
     ff_hot), the simulator's latch effect of docs/notes/osc-latch-timestep.md, and ref_100k and
@@ -194,9 +194,11 @@ rrst rst_src rst_n 1k
 vcapsel capsel_src 0 0
 rcapsel capsel_src capsel 1k
 * the core's bias and oscillator instances
-{core_lines(["xbias", "xosc"])}* the DAC's input diode (dac6 XMPIN) as ITUN_CP's load
-xmpin itun_cp itun_cp vdd_dac vdd_dac sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64
+{core_lines(["xbias", "xosc"])}* the DAC's input diode (dac6's XMPIN under XMPINC) as ITUN_CP's load
+xmpin pin itun_cp vdd_dac vdd_dac sky130_fd_pr__pfet_01v8_lvt L=4 W=16 nf=1 ad=4.64 as=4.64
 + pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+xmpinc itun_cp itun_cp pin vdd_dac sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=1 ad=9.28 as=9.28
++ pd=64.58 ps=64.58 nrd=0.009 nrs=0.009 sa=0 sb=0 sd=0 mult=1 m=1
 * the filter's input as the capacitor nodes' load: ota_in's source-degenerated pair (W/L = 24/0.5),
 * 24.6 fF a side at ss_cold by ota_in_tri's cin_ff; without it the chain's f_out fell 0.9 % below
 * the trim's f_osc at tt (the reference code is chosen among codes ~1.1 % apart)

@@ -26,15 +26,15 @@ C {devices/iopin.sym} -400 -330 0 0 {name=p10 lab=ICP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPIN W=16 L=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ITUN_CP}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ITUN_CP}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=PIN}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {Input diode, W/L = 16/4 lvt: sources I_TUN 0.1 .. 5 uA; L = 4 so that the copies, at other VSD, stay within ~2 % (at L = 2 the copy read 5 % high)} 40 36 0 0 0.2 0.2 {}
+T {Input diode, W/L = 16/4 lvt, lower half of a composite under MPINC: sources I_TUN 0.1 .. 5 uA; L = 4 for matching} 40 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MPCP W=16 L=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=ITUN_CP}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l7 lab=VN}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l7 lab=PCP}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l8 lab=VDD}
-T {1:1 copy of I_TUN into the NMOS array} 40 196 0 0 0.2 0.2 {}
+T {1:1 copy of I_TUN into the NMOS array, lower half of a composite under MPCPC: its drain PCP sits where MPIN's PIN does, whatever VN does} 40 196 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MND[74:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l9 lab=VN}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=VN}
@@ -159,3 +159,15 @@ C {devices/capa.sym} 1000 640 0 0 {name=CWICP value=20f}
 C {devices/lab_pin.sym} 1000 610 0 1 {name=l89 lab=ICP}
 C {devices/lab_pin.sym} 1000 670 0 1 {name=l90 lab=VSS}
 T {wire load estimate, 20 fF (ICP runs to all 12 OTAs and 6 CMFBs)} 1040 676 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MPINC W=32 L=0.5 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l201 lab=PIN}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l202 lab=ITUN_CP}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l203 lab=ITUN_CP}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l204 lab=VDD}
+T {Upper half of the input diode, W/L = 32/0.5 lvt (16 times MPIN's W/L): it needs ~n U_T ln 16 ~ 0.1 V less VSG than MPIN, so PIN sits ~0.1 V under VDD: MPIN stays saturated at VSD ~ 0.1 V (4 U_T), and ITUN_CP's level moves < 15 mV (headroom of vi_conv's MTCPC)} 1540 36 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 160 0 0 {name=MPCPC W=32 L=0.5 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 130 0 1 {name=l205 lab=PCP}
+C {devices/lab_pin.sym} 1480 160 0 0 {name=l206 lab=ITUN_CP}
+C {devices/lab_pin.sym} 1520 190 0 1 {name=l207 lab=VN}
+C {devices/lab_pin.sym} 1520 160 0 1 {name=l208 lab=VDD}
+T {Upper half of the copy, matched to MPINC at the same gate and current: it holds MPCP's drain PCP at PIN's level, so MPCP copies I_TUN at MPIN's VSD. Before, MPCP's drain sat on VN, 1.0 .. 1.7 V below VDD against MPIN's 0.17 .. 0.86 V, and the copy read +9.7 / +6.3 / +13.9 % at 0.1 uA (tt / ss_cold / ff_hot), 7 .. 8 % more than at 2 uA (DIBL in weak inversion; docs/notes/filter-dac-copy-cascode.md)} 1540 196 0 0 0.2 0.2 {}

@@ -50,11 +50,11 @@ C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=VBT}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l16 lab=VSS}
 T {I_B = 5 uA into side 2, matched to T1} 40 516 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RS W=0.69 L=280 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RS W=0.69 L=286 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 610 0 1 {name=l17 lab=S1}
 C {devices/lab_pin.sym} 0 670 0 1 {name=l18 lab=S2}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l19 lab=VSS}
-T {R_S, W/L = 0.69/280 res_high_po (~134 kohm): with I_C = 2 I_DAC, 0.69/272 put the reference code at 1 MHz at 18 / 16 / 43 (tt / ss_cold / ff_hot); 280 moves it ~2 codes up, to as far from 6 as ff_hot is from 57; R_S tracks R1 of the oscillator (eq. 5)} 40 676 0 0 0.2 0.2 {}
+T {R_S, W/L = 0.69/286 res_high_po (~137 kohm): with I_C = 2 I_DAC, f0 at code 27 over f_osc read 1.234 / 1.226 / 0.879 at 100 kHz and 1.056 / 1.102 / 0.843 at 1 MHz (tt / ss_cold / ff_hot) at 0.69/280; 286 scales f0 by 0.98, so that the extremes sit equally inside x0.80 .. x1.25; R_S tracks R1 of the oscillator (eq. 5)} 40 676 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RY W=0.69 L=46 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l21 lab=Y}
