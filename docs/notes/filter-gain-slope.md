@@ -33,9 +33,9 @@ tree of 6037507 with this bench, schematic (biquad 2 from spice/biquad2.spice), 
 | chain -3 dB band over f0, 100 kHz / 1 MHz | 0.406 / 0.404 | 0.416 / 0.424 | 0.402 / 0.389 |
 | cpu_s | 165 | 541 | 161 |
 
-A second run of each corner with the row in place gave the same figures (cpu_s 240 / 557 / 203, tt / ss_cold / ff_hot, the machine shared;
-ss_cold's 1 MHz operating points take most of it): signoff sim judged gain_flat met at tt and
-missed at ss_cold and ff_hot.
+A second run of each corner with the row in place gave the same figures (cpu_s 240 / 557 / 203,
+tt / ss_cold / ff_hot, the machine shared; ss_cold's 1 MHz operating points take most of it):
+signoff sim judged gain_flat met at tt and missed at ss_cold and ff_hot.
 
 The spread is monotonic in the code at every corner: the gain rises with the code at tt and
 ff_hot and falls at ss_cold. The first cut's 1.17 dB at 1 MHz, tt, is now 0.10 dB; ss_cold and
