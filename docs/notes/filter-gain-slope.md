@@ -34,7 +34,7 @@ tree of 6037507 with this bench, schematic (biquad 2 from spice/biquad2.spice), 
 | cpu_s | 165 | 541 | 161 |
 
 A second run of each corner with the row in place gave the same figures (cpu_s 240 / 557 / 203,
-tt / ss_cold / ff_hot, the machine shared; ss_cold's 1 MHz operating points take most of it):
+tt / ss_cold / ff_hot, the machine shared; ss_cold's 1 MHz run takes 433 s of it):
 signoff sim judged gain_flat met at tt and missed at ss_cold and ff_hot.
 
 The spread is monotonic in the code at every corner: the gain rises with the code at tt and
