@@ -19,7 +19,7 @@
 # units. Every group's units share one centroid (see the array's section).
 #
 # Drawn for the filter's second current plan (xschem/ota.sch, cmfb.sch: input pair 64/0.5, output
-# cascodes 80/2, tails 32/2, the sinks 2/1 under 16/0.5 cascodes on a local VNC, R_S 0.69/286,
+# cascodes 80/2, tails 32/2, the sinks 2/1 under 16/0.5 cascodes on a local VNC, R_S 0.69/260,
 # C_S 2 x 2.83 um MIM, the CMFB diode 0.5/1). The sinks, their cascodes and each OTA's VNC
 # source and diode left the OTA rows for one sink row a node beside its CMFB cell, because the
 # CMFB gate line's wiring, not the devices, set its loop's margin: 46 fF on node 1's line in the
@@ -124,12 +124,12 @@ mos p_src  sky130_fd_pr__pfet_01v8_lvt 16 2  2   ;# MT3, MT4 32/2: 2 x 16/2
 # R_S: its length is the one parameter RS_L (the schematic's L); the snake's legs are cut from it.
 # Magic extracts a snake of RS_NX legs of a length on the 10 nm grid as RS_NX legs less 1.95 um
 # (the 15 bends), so the legs are (RS_L + 1.95) / 16 on that grid: 16 legs of 17.62 um extracted as
-# l = 279.97 at RS_L = 280, and 18.00 um as l = 286.05 at 286 (a leg on the 5 nm half step extracts 3.9 um longer: keep the 10 nm grid). A retuned
+# l = 279.97 at RS_L = 280, 18.00 um as l = 286.05 at 286, and 16.37 um as l = 259.97 at 260 (a leg on the 5 nm half step extracts 3.9 um longer: keep the 10 nm grid). A retuned
 # RS_L needs only this line; read the extracted l once after it.
-set RS_L 286.0
+set RS_L 260.0
 set RS_NX 16
 set RS_LEG [expr {round(($RS_L + 1.95) / $RS_NX * 100.0) / 100.0}]
-res r_s 0.69 $RS_LEG $RS_NX ;# RS 0.69/286: 16 legs (as tall as the output cascodes)
+res r_s 0.69 $RS_LEG $RS_NX ;# RS 0.69/260: 16 legs (as tall as the output cascodes)
 res r_y 0.69 11.36 4    ;# RY 0.69/46: 4 legs of 11.36, extracted as 46.01 (the bends count +0.57)
 mim c_s 2.83            ;# CS1, CS2 2.83 x 2.83 MIM (16 fF each)
 # CMFB (xschem/cmfb.sch)

@@ -98,8 +98,8 @@ XMNC1 OUTP VNC F1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1
 * the other side
 XMNC2 OUTN VNC F2 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-* R_S between the pair's sources (~137 kohm; reason in xschem/ota.sch); RY from VDD
-XRS S2 S1 VSS sky130_fd_pr__res_high_po W=0.69 L=286 mult=1 m=1
+* R_S between the pair's sources (~125 kohm; reason in xschem/ota.sch); RY from VDD
+XRS S2 S1 VSS sky130_fd_pr__res_high_po W=0.69 L=260 mult=1 m=1
 XRY Y VDD VSS sky130_fd_pr__res_high_po W=0.69 L=46 mult=1 m=1
 * C_S across R_S, two halves in opposite senses (reason in xschem/ota.sch)
 XCS1 S1 S2 sky130_fd_pr__cap_mim_m3_1 W=2.83 L=2.83 MF=1 m=1

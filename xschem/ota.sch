@@ -50,11 +50,11 @@ C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=VBT}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l16 lab=VSS}
 T {I_B = 5 uA into side 2, matched to T1} 40 516 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RS W=0.69 L=286 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RS W=0.69 L=260 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 610 0 1 {name=l17 lab=S1}
 C {devices/lab_pin.sym} 0 670 0 1 {name=l18 lab=S2}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l19 lab=VSS}
-T {R_S, W/L = 0.69/286 res_high_po (~137 kohm): with I_C = 2 I_DAC, f0 at code 27 over f_osc read 1.234 / 1.226 / 0.879 at 100 kHz and 1.056 / 1.102 / 0.843 at 1 MHz (tt / ss_cold / ff_hot) at 0.69/280; 286 scales f0 by 0.98, so that the extremes sit equally inside x0.80 .. x1.25; R_S tracks R1 of the oscillator (eq. 5)} 40 676 0 0 0.2 0.2 {}
+T {R_S, W/L = 0.69/260 res_high_po (~125 kohm): with I_C = 2 I_DAC and biquad 2 extracted, f0 at code 27 over f_osc read 1.112 / 1.126 at 100 kHz (tt / ss_cold) and 0.952 / 1.008 / 0.745 at 1 MHz (tt / ss_cold / ff_hot) at 0.69/286; 260 scales f0 by ~1.09, so that the extremes sit about equally inside x0.80 .. x1.25; R_S tracks R1 of the oscillator (eq. 5)} 40 676 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RY W=0.69 L=46 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l21 lab=Y}
@@ -167,7 +167,7 @@ T {Sink cascode, matched to NC1} 1540 196 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 320 0 0 {name=CS1 W=2.83 L=2.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 290 0 1 {name=l89 lab=S1}
 C {devices/lab_pin.sym} 1500 350 0 1 {name=l90 lab=S2}
-T {C_S, half of it: 2.83 x 2.83 um MIM (16 fF), top plate on S1. R_S C_S ~ 4 ns leads i by ~1.5 deg at 1 MHz against the D1/D2 pole (gm(P1)/C ~ 40 MHz, fixed by I_B), so the loop integrators' excess phase no longer raises Q with the code; 32 fF in all balanced ss_cold against ff_hot (docs/notes/filter-gain-slope.md)} 1540 356 0 0 0.2 0.2 {}
+T {C_S, half of it: 2.83 x 2.83 um MIM (16 fF), top plate on S1. R_S C_S ~ 4 ns leads i by ~1.5 deg at 1 MHz against the D1/D2 pole (gm(P1)/C ~ 40 MHz, fixed by I_B), so the loop integrators' excess phase at tt no longer raises Q with the code (filter_gain 0.10 dB at 1 MHz, tt). The lead follows R and C, the lag gm(P1) and temperature, so they part at the corners: -0.52 dB at ss_cold, +0.81 at ff_hot with 32 fF (docs/notes/filter-gain-slope.md)} 1540 356 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 480 0 0 {name=CS2 W=2.83 L=2.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 450 0 1 {name=l91 lab=S2}
 C {devices/lab_pin.sym} 1500 510 0 1 {name=l92 lab=S1}
