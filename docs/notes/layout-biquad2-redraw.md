@@ -54,3 +54,9 @@
   capacitances summed per net from each run's extracted netlist; the scratch decks are copies of
   run r1's and r2's tt deck with one net's capacitor lines removed. Worktree of 2026-12-24, on
   6037507.
+
+**R_S retuned after the redraw.** The chain with biquad 2 extracted placed the reference codes
+~8 higher than the schematic runs had (biquad2.spice has no wiring, so its f0 sits ~1.34 x above
+biquads 1 and 3 in `--schematic` runs), so R_S went from 0.69/280 to 0.69/260 (RS_L; extracted
+l = 259.97). `signoff run signoff/biquad.toml -j 2` on the tree of 42a9d44: SIGNOFF PASS, DRC zero,
+LVS matched, biquad_cmfb_pm 55.59 / 59.20 / 56.83 deg (tt / ss_cold / ff_hot).
