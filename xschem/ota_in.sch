@@ -60,11 +60,11 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l22 lab=VBTI}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l24 lab=VSS}
 T {I_B = 5 uA into side 2, matched to T1} 40 836 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=RS W=0.69 L=458 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=RS W=0.69 L=505 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l25 lab=S1}
 C {devices/lab_pin.sym} 0 990 0 1 {name=l26 lab=S2}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l27 lab=VSS}
-T {R_S / g1, W/L = 0.69/458 res_high_po (~218 kohm): g1 = Gm1/Gm2 sets the filter's gain (eq. 6). With biquad 2 extracted and the ota's R_S at 0.69/286, 0.69/388 gave chain_1m 117 / 139 / 145 mV (ss_cold / tt / ff_hot); with the ota's R_S at 0.69/260 (Gm2 up ~9 %), 458 brings that to ~91 / 109 / 114 mV, inside the 80 .. 130 mV window} 40 996 0 0 0.2 0.2 {}
+T {R_S / g1, W/L = 0.69/505 res_high_po (~240 kohm): g1 = Gm1/Gm2 sets the filter's gain (eq. 6). With biquad 2 extracted and the ota's R_S at 0.69/260, 0.69/458 gave chain_1m 101 / 119 / 124 mV (ss_cold / tt / ff_hot); 505 scales that by ~0.91, to the middle of the 80 .. 130 mV window} 40 996 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=RY W=0.69 L=46 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 1090 0 1 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 0 1150 0 1 {name=l29 lab=Y}
