@@ -5,8 +5,8 @@
 #   make load-sweep  the filter's gain against the pin load (design review R2)
 #   make layout    the drawn biquad 2 (Magic, batch) -> build/layout/biquad2.mag (+ .gds), and its PNG
 #   make crossings the short benches and chain_1m at the crossings, once (docs/crossings.md)
-#   make cpu       each bench's CPU time at typical against its budget, into the README
-#   make mc        chain_1m and chain_200k at typical over 10 fixed mismatch seeds (docs/mc.md)
+#   make cpu       each bench's CPU time at typical against its budget, into docs/bench-times.md
+#   make mc        chain_1m and chain_200k over 20 fixed mismatch seeds at tt, ss_cold and ff_hot (docs/mc.md)
 #   make results   signoff run, then the README's results table (make summary: the table alone)
 #   make flow      the logic (rtl/cal_ctrl.sv) through the stock OpenROAD flow, sky130hd (flow/)
 #   make logic-tb  the logic's self-checking Icarus bench around the real-number model (model/)
@@ -72,10 +72,11 @@ crossings: netlist layout rtl-build
 cpu: netlist layout rtl-build
 	$(PYTHON) tools/cpu.py --jobs 3
 
-# Mismatch of the chain at typical: chain_1m and chain_200k over 10 fixed seeds (THD, HD2, HD3,
-# amplitude, reference code), recorded in docs/mc.md with the run. Failures are recorded too.
+# Mismatch of the chain at every corner: chain_1m and chain_200k over 20 fixed seeds at tt, ss_cold
+# and ff_hot (THD, HD2, HD3, amplitude, reference code), recorded in docs/mc.md with the run.
+# Failures are recorded too. MC_FLAGS=--schematic takes biquad 2 from spice/biquad2.spice.
 mc: netlist layout rtl-build
-	$(PYTHON) tools/mc.py --samples 10 --jobs $(JOBS)
+	$(PYTHON) tools/mc.py --samples 20 --corners tt,ss_cold,ff_hot --jobs $(JOBS) $(MC_FLAGS)
 
 # Every row at every corner (signoff run, 30 .. 35 min on 8 cores), then the README's results table.
 RUN_DIR := build/signoff/bident_sine

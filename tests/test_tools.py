@@ -37,7 +37,7 @@ class McVerdict(unittest.TestCase):
 
     def test_ref_bench_tracking_budget_both_sides(self):
         good = {"ref_code": 27, "f0_c27_over_fosc": 1.0}
-        for b in ("ref_1m", "ref_200k"):
+        for b in ("ref_1m", "ref_200k", "ref_100k"):
             self.assertEqual(mc.verdict(b, good), "met")
             for bad in (0.79, 1.26):
                 v = mc.verdict(b, dict(good, f0_c27_over_fosc=bad))

@@ -1,13 +1,13 @@
-"""Each bench's CPU time at typical against the architecture's budgets, into the README (make cpu).
+"""Each bench's CPU time at typical against the architecture's budgets, into docs/bench-times.md (make cpu).
 
-    python3 tools/cpu.py [--jobs N] [--benches a,b] [--out build/cpu] [README.md]
+    python3 tools/cpu.py [--jobs N] [--benches a,b] [--out build/cpu] [docs/bench-times.md]
 
 Runs `signoff sim CONFIG BENCH --corner tt --out OUT/BENCH` for every bench of
 signoff/bident_sine.toml and of signoff/biquad.toml (where that file exists), N at a time (default
 3), and takes each run's CPU time (user + system of signoff and all that it started, from
 os.wait4's resource usage; so the figure holds with runs side by side). The budgets are the
 architecture's (section "Benches", CI time): whole 15 min, the chains 5 min, model_search 1.5 min
-a sample, every other bench 1 min, a corner. The table goes between the README's markers
+a sample, every other bench 1 min, a corner. The table goes between the markers of docs/bench-times.md
 "<!-- cpu: begin ... -->" and "<!-- cpu: end -->", with the commit and date of the run.
 A bench whose run fails is written as failed. Exits non-zero if a run failed or a marker is missing.
 """
@@ -38,7 +38,7 @@ def main():
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--benches")
     ap.add_argument("--out", default="build/cpu")
-    ap.add_argument("readme", nargs="?", default="README.md")
+    ap.add_argument("readme", nargs="?", default="docs/bench-times.md")
     a = ap.parse_args()
     todo = []
     for cfg in ("signoff/bident_sine.toml", "signoff/biquad.toml"):

@@ -1,7 +1,7 @@
 """Mismatch of the chain at typical over fixed seeds, recorded in docs/mc.md (make mc).
 
     python3 tools/mc.py [--samples 10] [--benches chain_1m,chain_200k] [--corners tt,...] [--out build/mc]
-                        [--doc docs/mc.md]
+                        [--doc docs/mc.md] [--append] [--schematic]
 
 Runs `signoff sim signoff/bident_sine.toml BENCH --corner C --samples N` for each bench and corner
 (default tt; the reference code's window is asked at every corner) (signoff
@@ -35,7 +35,10 @@ CHECKS = {
     "chain_200k": [("thd_dbc", None, -42.0), ("ref_code", 6, 57)],
     "ref_1m": [("ref_code", 6, 57), ("f0_c27_over_fosc", 0.80, 1.25)],
     "ref_200k": [("ref_code", 6, 57), ("f0_c27_over_fosc", 0.80, 1.25)],
+    "ref_100k": [("ref_code", 6, 57), ("f0_c27_over_fosc", 0.80, 1.25)],
 }
+# the figure whose absence marks a sample as failed: the chains' THD, the ref benches' code
+KEY = {"ref_1m": "ref_code", "ref_200k": "ref_code", "ref_100k": "ref_code"}
 
 
 def verdict(bench, f):
@@ -58,6 +61,10 @@ def main():
                     help="cores each bench's signoff sim uses (signoff sim -j); default: the machine's cores / jobs")
     ap.add_argument("--out", default="build/mc")
     ap.add_argument("--doc", default="docs/mc.md")
+    ap.add_argument("--append", action="store_true",
+                    help="add this run's tables to the end of the doc instead of writing it anew")
+    ap.add_argument("--schematic", action="store_true",
+                    help="biquad 2 from its schematic (spice/biquad2.spice), not its extracted layout")
     ap.add_argument("--render", action="store_true",
                     help="write the doc from the sample folders already in OUT, run nothing")
     a = ap.parse_args()
@@ -77,7 +84,7 @@ def main():
         log = open(os.path.join(ROOT, a.out, f"{b}_{c}.log"), "w")
         cores = a.cores or max(1, (os.cpu_count() or 8) // a.jobs)
         procs.append(subprocess.Popen(["signoff", "sim", "-j", str(cores), CONFIG, b, "--corner", c,
-                                       "--samples", str(a.samples),
+                                       "--samples", str(a.samples)] + (["--schematic"] if a.schematic else []) + [
                                        "--out", os.path.join(a.out, f"{b}_{c}")],
                                       cwd=ROOT, stdout=log, stderr=subprocess.STDOUT))
         while sum(p.poll() is None for p in procs) >= a.jobs:
@@ -86,9 +93,10 @@ def main():
         p.wait()
     L = ["# Mismatch of the chain", "",
          f"Written by tools/mc.py (`make mc`) from `signoff sim {CONFIG} BENCH --corner C --samples "
-         f"{a.samples}` at {a.corners.replace(',', ', ')} (signoff's fixed seeds), at commit {commit}"
+         f"{a.samples}{' --schematic' if a.schematic else ''}` at {a.corners.replace(',', ', ')} (signoff's fixed seeds), at commit {commit}"
          f"{' with uncommitted changes' if dirty else ''}, {started}. Figures are from the "
-         "schematic (xschem netlists of the leaves, kit models with mismatch) with biquad 2 extracted, "
+         "schematic (xschem netlists of the leaves, kit models with mismatch) with biquad 2 "
+         + ("from its schematic, spice/biquad2.spice (--schematic), " if a.schematic else "extracted, ") +
          "not from the model. Not in CI. Each sample is read against the specification's limits on "
          "the figure (thd <= -42 dBc; amp_1m 80 .. 130 mV) and the reference code's window 6 .. 57.",
          ""]
@@ -106,14 +114,14 @@ def main():
         for n in names:
             f = figures(os.path.join(run, n)) if os.path.isdir(os.path.join(run, n)) else None
             label = "nominal" if n == c else f"seed {n.rsplit('_', 1)[1]}"
-            if not f or "thd_dbc" not in f:
+            if not f or KEY.get(b, "thd_dbc") not in f:
                 L.append(f"| {label} | " + " | ".join("" for _ in COLUMNS) + " | **run failed or not finished** |")
                 continue
             if n != c:
-                for c in COLUMNS:
-                    if c in f:
-                        vals[c].append(f[c])
-            L.append(f"| {label} | " + " | ".join(fmt(f[c]) if c in f else "" for c in COLUMNS)
+                for col in COLUMNS:
+                    if col in f:
+                        vals[col].append(f[col])
+            L.append(f"| {label} | " + " | ".join(fmt(f[col]) if col in f else "" for col in COLUMNS)
                      + f" | {verdict(b, f)} |")
         for what, fn in (("least", min), ("greatest", max)):
             L.append(f"| {what} of the seeds | " + " | ".join(fmt(fn(v)) if v else "" for v in vals.values())
@@ -121,8 +129,10 @@ def main():
         L.append("| sigma of the seeds | " + " | ".join(fmt(statistics.stdev(v)) if len(v) > 1 else ""
                                                     for v in vals.values()) + " | |")
         L.append("")
-    with open(os.path.join(ROOT, a.doc), "w") as f:
-        f.write("\n".join(L) + "\n")
+    if a.append:
+        L[0] = "# Mismatch, one more run"
+    with open(os.path.join(ROOT, a.doc), "a" if a.append else "w") as f:
+        f.write(("\n" if a.append else "") + "\n".join(L) + "\n")
     print(f"mc: {a.doc} written")
     return 1 if bad else 0
 

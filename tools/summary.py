@@ -1,12 +1,14 @@
 """Write the README's results table from the last `signoff run` (make summary).
 
     python3 tools/summary.py [signoff/bident_sine.toml] [build/signoff/bident_sine] [README.md] [COMMIT]
+                             [--times docs/bench-times.md]
 
 For every [[spec]] row of the configuration and its included limits, the figure each corner's
 run printed ("name = number" in run.log, post.log or command.log of
 RUN/spec/BENCH/CORNER/), the limit, and met / missed / no value / no bench. Also each bench's
 wall time per corner, from its run folder's first and last file (runs share the machine's
-cores, so this is not CPU time). The table goes between the README's two marker lines; the
+cores, so this is not CPU time), written to the --times file (docs/bench-times.md) between its own
+marker lines for the configuration. The results table goes between the README's two marker lines; the
 header names the run (the commit that `make results` stamped, or the one given as a fourth
 argument, and the date). Each row says which netlist its figures come from: the schematic, or the
 schematic with biquad 2 extracted (a bench that holds the filter, whose biquad2 cell has a layout
@@ -109,7 +111,35 @@ def fmt(v):
     return f"{v:.4g}" if abs(v) < 1e4 else f"{v:.0f}"
 
 
+def times_markers(config):
+    """The times file's marker lines for a configuration ("<!-- times bident_sine: begin ...")."""
+    name = os.path.basename(config).rsplit(".", 1)[0]
+    return (f"<!-- times {name}: begin (written by tools/summary.py from the last signoff run; do not edit) -->",
+            f"<!-- times {name}: end -->")
+
+
+def put_between(path, begin, end, lines):
+    """Replace the text between the marker lines begin and end of file path; False if either is missing."""
+    with open(path) as f:
+        text = f.read()
+    if begin not in text or end not in text:
+        return False
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    with open(path, "w") as f:
+        f.write(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
+    return True
+
+
 def main(argv):
+    times = os.path.join(ROOT, "docs", "bench-times.md")
+    if "--times" in argv:
+        i = argv.index("--times")
+        if i + 1 >= len(argv):
+            print("summary: --times needs a file", file=sys.stderr)
+            return 1
+        times = os.path.join(ROOT, argv[i + 1])
+        argv = argv[:i] + argv[i + 2:]
     config = argv[1] if len(argv) > 1 else "signoff/bident_sine.toml"
     run = os.path.join(ROOT, argv[2] if len(argv) > 2 else "build/signoff/bident_sine")
     readme = os.path.join(ROOT, argv[3] if len(argv) > 3 else "README.md")
@@ -192,30 +222,30 @@ def main(argv):
             st += " (stretch)"
         where = ("extracted layout" if kind_of(config) == "analog" else netlist_of(config, bench)) or ""
         lines.append(f"| {r['name']} | {lim} | " + " | ".join(cells) + f" | {r.get('unit', '')} | {where} | {st} |")
-    lines += ["", "Missed figures are in bold. Wall time of each bench's run (minutes, the runs sharing "
-              "8 cores, so longer than the CPU time of a run alone):", "",
+    lines += ["", "Missed figures are in bold. Each bench's wall and CPU time: docs/bench-times.md."]
+    tlines = [f"From `signoff run {config}` at commit {commit}, {when:%Y-%m-%d %H:%M} UTC.", "",
+              "Wall time of each bench's run (minutes, the runs sharing 8 cores, so longer than the CPU "
+              "time of a run alone):", "",
               "| bench | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     used = {r["figure"].split(".", 1)[0] for r in rows}
     for b in benches:
         if b not in used:
-            lines.append(f"| {b} | " + " | ".join("no row: not run" for _ in corners) + " |")
+            tlines.append(f"| {b} | " + " | ".join("no row: not run" for _ in corners) + " |")
             continue
         cells = []
         for k in corners:
             folder = os.path.join(run, "spec", b, k)
             w = wall_minutes(folder) if os.path.isdir(folder) else None
             cells.append(f"{w:.1f}" if w is not None else "not run")
-        lines.append(f"| {b} | " + " | ".join(cells) + " |")
-    with open(readme) as f:
-        text = f.read()
+        tlines.append(f"| {b} | " + " | ".join(cells) + " |")
     begin, end = markers(config)
-    if begin not in text or end not in text:
+    if not put_between(readme, begin, end, lines):
         print(f"summary: {readme} has no results markers for {config}", file=sys.stderr)
         return 1
-    head, rest = text.split(begin, 1)
-    _, tail = rest.split(end, 1)
-    with open(readme, "w") as f:
-        f.write(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
+    tb, te = times_markers(config)
+    if not os.path.exists(times) or not put_between(times, tb, te, tlines):
+        print(f"summary: {times} has no times markers for {config}", file=sys.stderr)
+        return 1
     print(f"summary: {len(rows)} rows written to {os.path.relpath(readme, ROOT)}")
     return 0
 

@@ -94,41 +94,7 @@ From `signoff run signoff/bident_sine.toml` at commit e56524f, 2026-12-23 19:27 
 | vi_a2_rail | >= 0 | 509.6 | 494.9 | 427.6 | mV | schematic | met |
 | bias_start | <= 1 | 0.15 | 0.35 | 0.05 | us | schematic | met |
 
-Missed figures are in bold. Wall time of each bench's run (minutes, the runs sharing 8 cores, so longer than the CPU time of a run alone):
-
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| osc_span | 1.0 | 0.9 | 1.0 |
-| osc_start | 0.3 | 0.3 | 0.4 |
-| osc_cm | 0.1 | 0.1 | 0.1 |
-| vi_loop | 0.0 | 0.0 | 0.0 |
-| osc_hold | 2.7 | 2.3 | 2.5 |
-| cmfb | 1.6 | 1.9 | 1.4 |
-| filter_ac | 0.2 | 0.3 | 0.2 |
-| load_sweep | no row: not run | no row: not run | no row: not run |
-| ota_lin | 0.0 | 0.0 | 0.0 |
-| ota_in_tri | 0.8 | 0.8 | 0.8 |
-| pkdet_step | 1.2 | 1.2 | 1.1 |
-| pkdet_droop | 0.8 | 0.8 | 0.7 |
-| logic_smoke | no row: not run | no row: not run | no row: not run |
-| chain_200k | 5.7 | 4.5 | 6.0 |
-| chain_1m | 4.9 | 5.6 | 6.0 |
-| ref_200k | 0.9 | 0.7 | 1.3 |
-| ref_1m | 0.7 | 1.2 | 1.1 |
-| model_search | not run | not run | not run |
-| model_agree | 5.0 | not run | not run |
-| logic_tb | 1.7 | not run | not run |
-| flow | 3.5 | not run | not run |
-| whole | 15.5 | 14.7 | 20.7 |
-| osc_reg | 8.4 | 7.9 | 8.6 |
-| bias_startup | 0.0 | 0.0 | 0.0 |
-| chain_100k | no row: not run | no row: not run | no row: not run |
-| chain_500k | no row: not run | no row: not run | no row: not run |
-| chain_100k_c32 | no row: not run | no row: not run | no row: not run |
-| chain_200k_c32 | no row: not run | no row: not run | no row: not run |
-| chain_500k_c32 | no row: not run | no row: not run | no row: not run |
-| chain_1m_c32 | no row: not run | no row: not run | no row: not run |
-| pkdet_params | no row: not run | no row: not run | no row: not run |
+Missed figures are in bold. Each bench's wall and CPU time: docs/bench-times.md.
 <!-- results: end -->
 
 What stands open is in `signoff/pending`, each with its best figure: osc_irregular at ff_hot
@@ -164,17 +130,8 @@ From `signoff run signoff/biquad.toml` at commit e56524f, 2026-12-23 19:27 UTC: 
 |---|---|---|---|---|---|---|---|
 | biquad_cmfb_pm | >= 55 | 56.03 | 64.89 | 56.03 | deg | extracted layout | met |
 
-Missed figures are in bold. Wall time of each bench's run (minutes, the runs sharing 8 cores, so longer than the CPU time of a run alone):
-
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| biquad_cmfb | 0.2 | 0.3 | 0.2 |
+Missed figures are in bold. Each bench's wall and CPU time: docs/bench-times.md.
 <!-- results biquad: end -->
-
-## CPU per bench
-
-<!-- cpu: begin (written by tools/cpu.py; do not edit) -->
-<!-- cpu: end -->
 
 ## Use
 
@@ -184,7 +141,7 @@ Missed figures are in bold. Wall time of each bench's run (minutes, the runs sha
 `make netlist` netlists the xschem leaves into build/xschem/; `make bench B=osc_span C=tt` runs
 one bench at one corner while designing. Outside CI: `make crossings` (the short benches and
 chain_1m at the crossings of crossings/crossings.toml, into docs/crossings.md), `make mc` (chain_1m
-and chain_200k over 10 fixed mismatch seeds, into docs/mc.md), `make cpu` (the table above).
+and chain_200k over 20 fixed mismatch seeds at tt, ss_cold and ff_hot, into docs/mc.md), `make cpu` (each bench's CPU time at typical, into docs/bench-times.md).
 `make logic-tb` runs the logic's bench around the real-number model (model/), `make flow` the
 logic through the stock OpenROAD flow (flow/, `$FLOW_HOME`), `make datasheet` writes
 docs/datasheet.md from the last signoff run; both benches are also in the signoff run. The
