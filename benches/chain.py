@@ -72,13 +72,14 @@ def bits(code):
     return [(code >> i) & 1 for i in range(6)]
 
 
-def ngspice(name, body, cpu):
-    """Write deck NAME.sp (header, cells, the project's levels, body) and run it in $SIGNOFF_DIR."""
+def ngspice(name, body, cpu, by="benches/chain.py"):
+    """Write deck NAME.sp (header, cells, the project's levels, body) and run it in $SIGNOFF_DIR;
+    `by` names the script in the deck's title."""
     d = env("SIGNOFF_DIR")
     deck = os.path.join(d, name + ".sp")
     levels = "".join(f".include {os.path.join(ROOT, 'spice', s)}\n" for s in LEVELS)
     with open(deck, "w") as f:
-        f.write(f"* {name}: written by benches/chain.py\n")
+        f.write(f"* {name}: written by {by}\n")
         f.write(f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n")
         f.write(levels + body.replace("$ROOT", ROOT) + "\n.end\n")
     c0 = os.times()
