@@ -7,16 +7,23 @@ oscillator's own residue. Method (one corner, one sample, in $SIGNOFF_DIR):
      +-(VH - VL) differentially, so its fundamental is 8 (VH - VL) / pi^2 peak (eq. 7's
      source), about the thresholds' middle (VH + VL) / 2.
   2. For each tone, 200 kHz and 1 MHz: I_TUN at the nominal 0.5 MHz/uA of eq. 1 (0.4 and 2 uA)
-     into dac6's input; the code from the bench's own AC runs, found as chain.py finds the
+     into dac6's input. One operating point at code 0 from scratch; every later deck of the tone
+     starts its operating point from it (.nodeset of every node): at tt that converges in a few
+     Newton steps where the search from scratch takes ~15 s of CPU a deck; at ss_cold, 1 MHz it
+     can take longer than from scratch. Every deck's last resort is chain.py's settled power-up
+     (OPTRAN, design review D18), not ngspice's 10 us transient op.
+     The code from the bench's own AC runs, found as chain.py finds the
      reference code: centres (the peak of |OUTP - OUTN|, pin load in place) at codes 0 and 63
      place the straight line in k (eq. 3, 4), the two codes about its estimate decide; the code
-     whose centre is nearest the tone.
+     whose centre is nearest the tone. Where the tone lies outside the centres of codes 0 .. 63
+     at this I_TUN, the nearest end is taken (the chain would trim I_TUN instead).
   3. The transient at that code: the filter's input (ota_in's gates) driven by a clean
      differential sine at the tone, 8 (VH - VL) / pi^2 peak, common mode (VH + VL) / 2, behind
      1 kohm with the oscillator's C_o (2 pF a side) as in benches/filter_ac.sp (the AC runs use
-     the same source, 1 V differential). 8 periods settle the three biquads (2Q/w0 each); then
-     THD, HD2, HD3 and the amplitude at the output and HD2 at each biquad's node 1 over 8 whole
-     periods (spectrum.py, 2nd..9th), at a step of a 100th of a period.
+     the same source, 1 V differential). 6 periods settle the three biquads (2Q/w0 each); then
+     THD, HD2, HD3 and the amplitude at the output and HD2 at each biquad's node 1 over 4 whole
+     periods (spectrum.py, 2nd..9th), at a step of a 100th of a period. An output under
+     MIN_AMP_MV is no working filter: the run fails.
 Every deck holds the core's instances from bias to the kit buffers in the core's order (a seed
 draws the same devices as in the chain), the oscillator held in reset, the code on the kit
 buffers' inputs, the detector tracking, the 0.5 pF a side pin load.
@@ -30,6 +37,7 @@ usage: python3 benches/filter_hd.py
 """
 import math
 import os
+import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -40,14 +48,18 @@ import spectrum  # noqa: E402
 
 BY = "benches/filter_hd.py"
 TONES = {"200k": 200e3, "1m": 1e6}
-# The record: 8 periods settle the three biquads (2Q/w0 = 0.45 of a period each; at tt, nominal,
-# every node's HD2, HD3 and amplitude over 8 periods after 6 of settling were within 0.01 dB of
-# those after 14), then 8 whole periods are measured. The step is a 100th of a period: HD2, HD3
-# and the amplitude at every node within 0.05 dB and 0.05 % of a 500th's (tt, nominal, 1 MHz).
-SETTLE_PERIODS = 8
-MEASURE_PERIODS = 8
+# The record: 6 periods settle the three biquads (2Q/w0 = 0.45 of a period each), then 4 whole
+# periods are measured. On a mismatch sample (tt, seed 1) every node's HD2 from 4 periods after 6
+# was within 0.01 dB of that from 8 after 8, HD3 within 0.1 dB, the amplitude within 0.002 %, at
+# 200 kHz and 1 MHz; from 8 periods after 4, HD3 moved 0.5 dB. The step is a 100th of a period:
+# HD2, HD3 and the amplitude at every node within 0.05 dB and 0.05 % of a 500th's (tt, nominal,
+# 1 MHz; tt, seed 1, 200 kHz, where biquad 2's node 1 reads -40.8 dBc), and HD2 within 0.01 dB of
+# a run at reltol 1e-4 (the same seed and tone).
+SETTLE_PERIODS = 6
+MEASURE_PERIODS = 4
 STEPS_A_PERIOD = 100
 MIN_PEAK_DB = -30.0          # an AC peak under this is a dead operating point (D18): the run fails
+MIN_AMP_MV = 20.0            # an output under this (design ~100 mV) is no working filter: the run fails
 # biquad b's node 1 (its bandpass output) in the deck: filter_core's M1P/M1N, M2P/M2N, and OUTP/OUTN
 NODES = {"b1": ("xfilt.xcore.m1p", "xfilt.xcore.m1n"),
          "b2": ("xfilt.xcore.m2p", "xfilt.xcore.m2n"),
@@ -91,13 +103,14 @@ def nearest_code(centres, f_tone):
     return min(centres, key=lambda c: (abs(centres[c] - f_tone), c))
 
 
-def deck(itun, code, f_tone, amp, vcm, control):
+def deck(itun, code, f_tone, amp, vcm, control, nodeset=""):
     """A deck's body: the core's instances from bias to the kit buffers (chain.core_lines, the
     core's order), the oscillator held in reset, `code` on the kit buffers' inputs (sources vc0 ..
     vc5, which `alter` may change), the detector's controls, the 0.5 pF a side pin load; the
     filter's input driven behind 1 kohm with the oscillator's C_o (2 pF a side) by a differential
     source about `vcm`: a sine of `amp` peak at f_tone for the transient, 1 V for AC; `control`:
-    the .control block's commands."""
+    the .control block's commands, after chain.py's OPTRAN (the operating point's last resort is the
+    settled power-up, design review D18); `nodeset`: .nodeset lines (nodeset_lines) or none."""
     vdd = float(chain.env("SIGNOFF_VDD"))
     code_src = "".join(f"vc{i} ci{i} 0 {vdd * b:g}\n" for i, b in enumerate(chain.bits(code)))
     return f"""
@@ -121,10 +134,12 @@ con finn 0 2p
 {chain.core_lines(INSTANCES)}* pin load: 0.5 pF per side
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
-.control
+{nodeset}.control
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
+* last resort of every operating point: the settled power-up (OPTRAN in benches/chain.py, D18)
+{chain.OPTRAN}
 {control}.endc
 """
 
@@ -133,6 +148,38 @@ def set_code(code):
     """The commands that put `code` on the kit buffers' inputs."""
     vdd = float(chain.env("SIGNOFF_VDD"))
     return "".join(f"alter vc{i} dc = {vdd * b:g}\n" for i, b in enumerate(chain.bits(code)))
+
+
+def nodeset_lines(path):
+    """.nodeset lines of every node voltage in an ngspice `print all > PATH` file after an `op`
+    (lines `name = number`); branch currents and the devices' own internal nodes (names with '#')
+    are left out. A line of another form, or no node at all, fails."""
+    try:
+        with open(path) as f:
+            lines = [ln.strip() for ln in f if ln.strip()]
+    except OSError as e:
+        raise spectrum.MeasureError(f"cannot read {path}: {e}") from e
+    out = []
+    for n, ln in enumerate(lines, start=1):
+        m = re.fullmatch(r"(\S+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", ln)
+        if not m:
+            raise spectrum.MeasureError(f"{path}:{n}: not `name = number`: {ln!r}")
+        name, value = m.groups()
+        if not math.isfinite(float(value)):
+            raise spectrum.MeasureError(f"{path}:{n}: not finite: {ln!r}")
+        if "#" not in name:
+            out.append(f".nodeset v({name})={value}\n")
+    if not out:
+        raise spectrum.MeasureError(f"{path}: no node voltage")
+    return "".join(out)
+
+
+def operating_point(itun, f_tone, amp, vcm, cpu, tag):
+    """The .nodeset lines of the tone's operating point at code 0, found from scratch (chain.py's
+    OPTRAN the last resort, as in every deck), for the tone's later decks."""
+    control = f"op\nprint all > op_{tag}.txt\n"
+    chain.ngspice(f"op_{tag}", deck(itun, 0, f_tone, amp, vcm, control), cpu, BY)
+    return nodeset_lines(os.path.join(chain.env("SIGNOFF_DIR"), f"op_{tag}.txt"))
 
 
 def ac_steps(codes, f_tone, tag):
@@ -160,15 +207,19 @@ def centres_of(codes, tag):
 
 
 def tone_run(itun, f_tone, amp, vcm, cpu, tag):
-    """(code, centres, figures) of one tone: the code as chain.py finds the reference code (AC
-    centres at codes 0 and 63 place the straight line in k, the two codes about its estimate
-    decide, the nearest centre wins), then the transient at that code."""
+    """(code, centres, figures) of one tone: the operating point at code 0, then the code as
+    chain.py finds the reference code (AC centres at codes 0 and 63 place the straight line in k,
+    the two codes about its estimate decide, the nearest centre wins), then the transient at that
+    code; every deck after the first starts from the first's operating point."""
     d = chain.env("SIGNOFF_DIR")
-    chain.ngspice(f"ac_ends_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps([0, 63], f_tone, tag)), cpu, BY)
+    ns = operating_point(itun, f_tone, amp, vcm, cpu, tag)
+    chain.ngspice(f"ac_ends_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps([0, 63], f_tone, tag), ns),
+                  cpu, BY)
     centres = centres_of([0, 63], tag)
     near = [c for c in estimate_codes(f_tone, centres[0], centres[63]) if c not in centres]
     if near:
-        chain.ngspice(f"ac_near_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps(near, f_tone, tag)), cpu, BY)
+        chain.ngspice(f"ac_near_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps(near, f_tone, tag), ns),
+                      cpu, BY)
         centres.update(centres_of(near, tag))
     code = nearest_code(centres, f_tone)
     period = 1 / f_tone
@@ -177,7 +228,7 @@ def tone_run(itun, f_tone, amp, vcm, cpu, tag):
     nodes = " ".join(f"v({n})" for pair in NODES.values() for n in pair)
     control = (f"save {nodes}\ntran {step:.4e} {t_end:.4e} 0 {step:.4e}\n"
                f"wrdata hd_{tag}.txt {nodes}\n")
-    chain.ngspice(f"hd_{tag}", deck(itun, code, f_tone, amp, vcm, control), cpu, BY)
+    chain.ngspice(f"hd_{tag}", deck(itun, code, f_tone, amp, vcm, control, ns), cpu, BY)
     return code, centres, tone_figures(os.path.join(d, f"hd_{tag}.txt"))
 
 
@@ -194,6 +245,9 @@ def tone_figures(path):
             raise spectrum.MeasureError(f"{path}: no column {cp if cp not in cols else cn}")
         diff[b] = cols[cp] - cols[cn]
     out = spectrum.thd(t, diff["b3"], MEASURE_PERIODS)
+    if not out["amp"] * 1e3 >= MIN_AMP_MV:
+        raise spectrum.MeasureError(f"{path}: output {out['amp'] * 1e3:.2f} mV peak, under {MIN_AMP_MV} mV "
+                                    "(no working filter)")
     fig = {"thd_dbc": out["thd_dbc"], "hd2_dbc": out["hd2_dbc"], "hd3_dbc": out["hd3_dbc"],
            "amp_mv": out["amp"] * 1e3}
     for b in NODES:

@@ -1,6 +1,7 @@
 """Tests of benches/filter_hd.py's own measures with known answers: each biquad node's HD2 and the
 output's figures from a transient record, the worse of two tones (either order), the code
-estimate from the ends' centres and the nearest centre. Garbled or missing input must fail."""
+estimate from the ends' centres and the nearest centre, the operating point handed on as
+.nodeset lines. Garbled or missing input must fail."""
 import math
 import os
 import sys
@@ -95,9 +96,65 @@ class ToneFigures(unittest.TestCase):
             fh.tone_figures(os.path.join(self.dir.name, "none.txt"))
 
     def test_too_short_a_record_fails(self):
-        record(self.path, 1e6, [(0.1, -60, -70)] * 3, periods=6)
+        # fewer whole periods than the bench measures
+        record(self.path, 1e6, [(0.1, -60, -70)] * 3, periods=fh.MEASURE_PERIODS - 1)
         with self.assertRaises(spectrum.MeasureError):
             fh.tone_figures(self.path)
+
+    def test_dead_output_fails(self):
+        # a filter with no working operating point leaves a few mV at the output: no figures
+        record(self.path, 1e6, [(0.1, -60, -70), (0.1, -60, -70), (0.005, -60, -70)])
+        with self.assertRaises(spectrum.MeasureError):
+            fh.tone_figures(self.path)
+        # just over the floor it is measured
+        record(self.path, 1e6, [(0.1, -60, -70), (0.1, -60, -70), (0.025, -60, -70)])
+        self.assertAlmostEqual(fh.tone_figures(self.path)["amp_mv"], 25.0, delta=0.1)
+
+
+class Nodeset(unittest.TestCase):
+    """The operating point handed from the tone's first deck to its later ones."""
+    OP = ("b0 = 4.6721394789e-09\n"
+          "xfilt.xcore.m1p = 9.1274063199e-01\n"
+          "xfilt.xcore.xb2.xgm1.xm1.msky130_fd_pr__nfet_01v8_lvt#body = 1.2e-01\n"
+          "vdd_filt#branch = 2.5645e-04\n"
+          "\n"
+          "icp = 1.2532201986e+00\n")
+
+    def setUp(self):
+        self.dir = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.dir.name, "op.txt")
+
+    def tearDown(self):
+        self.dir.cleanup()
+
+    def write(self, text):
+        with open(self.path, "w") as f:
+            f.write(text)
+
+    def test_node_voltages_only(self):
+        self.write(self.OP)
+        self.assertEqual(fh.nodeset_lines(self.path).splitlines(),
+                         [".nodeset v(b0)=4.6721394789e-09",
+                          ".nodeset v(xfilt.xcore.m1p)=9.1274063199e-01",
+                          ".nodeset v(icp)=1.2532201986e+00"])
+
+    def test_garbled_line_fails(self):
+        self.write(self.OP.replace("9.1274063199e-01", "9.12x4063199e-01"))
+        with self.assertRaises(spectrum.MeasureError):
+            fh.nodeset_lines(self.path)
+        self.write(self.OP + "Error: no convergence\n")
+        with self.assertRaises(spectrum.MeasureError):
+            fh.nodeset_lines(self.path)
+
+    def test_no_node_or_no_file_fails(self):
+        self.write("vdd_filt#branch = 2.5645e-04\n")
+        with self.assertRaises(spectrum.MeasureError):
+            fh.nodeset_lines(self.path)
+        self.write("")
+        with self.assertRaises(spectrum.MeasureError):
+            fh.nodeset_lines(self.path)
+        with self.assertRaises(spectrum.MeasureError):
+            fh.nodeset_lines(os.path.join(self.dir.name, "none.txt"))
 
 
 def figs(hd2, hd3, thd, b1, b2):
