@@ -54,3 +54,23 @@ clean-clone CI run's figures.
 | D8 | margins that one more condition would cross | `make crossings` (crossings/crossings.toml: five crossings; docs/crossings.md); ota_in's tails on their own 32/2 line and a 24/0.5 pair (docs/notes/filter-ota-in-tail-margin.md) | ota_in_tail 20.7 mV at ss_cold (.ci/run at a132914) and 39.9 at x_ss_cold_lv (was 27 at ss_cold, -16 after the threshold change); osc_start at x_ss_hot_lv 3.87 us (was 4.89 against 5). `make crossings` (docs/crossings.md) met every row at the five crossings except filter_track 1.251 and ota_hd3 -57.0 dBc at x_ss_rc_low, osc_hold_drift 2.90 % at x_ss_hot_lv and osc_span_low (no value) at x_ff_rc_high: listed on `signoff/pending` (crossings), not mended |
 | D9 | mismatch brings back the even harmonics | `ota_lin` prints hd2_dbc; row ota_hd2 (<= -60 dBc over 10 seeds): the OTA's translinear loop P1-P4 makes it (docs/notes/filter-ota-hd2-mismatch.md, four attempts); `make mc` records the chain's HD2 | ota_hd2 over 10 seeds: worst -45.4 dBc at tt (.ci/run at 1a76690), -44.6 at ss_cold and -47.1 at ff_hot (signoff sim, tree of 05:55), 5 of 10 outside at each: on `signoff/pending` after four attempts; `make mc` at tt (stopped part-way, docs/mc.md): chain_1m HD2 -47.9 .. -62.4 dBc with THD -46.7 .. -51.4 over 7 seeds; chain_200k THD up to -40.5 dBc (HD2 -40.7), over the -42 row |
 | D10 | mismatch moves f0 against f_osc | rows filter_track and filter_track_mc (the filter's side, 10 fixed seeds); ref_1m and ref_200k (`benches/chain.py --ref`: the chains' I_TUN trim and AC sweeps alone) with rows ref_code_1m, ref_code_200k (6 .. 57, every corner), ref_code_1m_mc, ref_code_200k_mc (10 fixed seeds) and track_1m, track_200k (f0 at code 27 over f_osc, x0.80 .. x1.25, every corner); `make mc` | The reference code sat at 34 at 1 MHz, tt, not 27: the filter does not follow R_S C over the corners as the oscillator follows R1 C_o (the OTA's 2/gm beside R_S). dac6's a raised to 1.20 (81 -> 75 diode units) centres it: ref_1m 27 / 33 / 49, ref_200k 13 / 20 / 38 (tt / ss_cold / ff_hot), f0 at code 27 over f_osc 1.001 / 0.947 / 0.821 and 1.163 / 1.074 / 0.904; chain rows met at the three corners (signoff sim, tree of 2026-12-23 10:00, docs/notes/filter-ref-code-centre.md). Over 10 seeds at tt: 23 .. 41 at 1 MHz; at 200 kHz 9 .. 28 on 9 seeds and one seed without a value (the simulator's latch effect, D1). By signoff sim at ff_hot, 1 MHz, 40 .. 63 (two seeds over 57): on `signoff/pending` (ref_code_range), four attempts in the note |
+
+## Review of the model, the logic and the drawn biquad (D11 .. D18)
+
+Figures below are `signoff sim signoff/bident_sine.toml BENCH --corner C --samples 0` runs of the
+tree named, nominal, schematic leaves with biquad 2 from its redrawn, extracted layout (where
+"schematic" is said, biquad 2 came from spice/biquad2.spice, which carries none of the drawn
+wiring: its f0 then sits ~1.34 times above biquads 1 and 3, so those chain figures are not the
+product's); seeded figures name their run. D13, D14, D16 and D17 are the calibration loop's and are
+not yet addressed (signoff/pending).
+
+| id | finding | shown by | result |
+|---|---|---|---|
+| D11 | mismatch at the slow corner breaks the THD row (HD2 made in biquads 2 and 3) | the current plan changed (I_C = 2 I_DAC, R_S raised at the same Gm, cascoded sinks; docs/notes/filter-current-plan.md, nine attempts); `filter_hd` (benches/filter_hd.py: the filter alone on a clean sine at 200 kHz and 1 MHz, HD2 at each biquad's node 1; row filter_hd2, <= -60 dBc, 10 seeds at every corner); `make mc` (docs/mc.md) | not met. filter_hd over seeds (schematic, tree of 1b5efce): worst HD2 at the output -45.4 / -31.4 / -45.0 dBc (tt 10 seeds / ss_cold 6 / ff_hot 10); made in the OTAs alone: biquad 3's gm3 by its translinear loop (D9's mechanism), biquad 2 by the sinks' mismatch (DC offsets of tens of mV at the nodes, +175 mV on the worst seed) together with the input stage's (docs/notes/filter-hd2-where.md). Sinks 4/2 with the CMFB diode at 1/2 gave 5 .. 9 dB less on two seeds in scratch, not made (the CMFB line's load). chain_1m nominal, tree of 42a9d44: THD -55.0 / -49.9 / -55.4 dBc; idd_1m 328.4 uA at tt (335.8 with the logic's 7.4, limit 380); ota_lin over 10 seeds at tt, schematic: HD2 worst -51.2 dBc (-45.4 before), ota_hd3 -63.8 dBc nominal |
+| D12 | the search ends above the reference code (the gain rises with the code) | the nodes' loss cut (cascoded sinks on a local VNC, 80/2 output cascodes, C_S across R_S; docs/notes/filter-current-plan.md); `filter_gain` (benches/filter_gain.py: the chain's AC peak gain at codes 0 .. 63 and each biquad's Q; row gain_flat, <= 0.25 dB, every corner) | not met. filter_gain on the schematic (tree of 6037507): 0.099 / 0.518 / 0.812 dB at 1 MHz (tt / ss_cold / ff_hot; Q 1.51 .. 1.55 / 1.39 .. 1.40 / 1.63 .. 1.73); with biquad 2 extracted (tree of 42a9d44) 0.327 dB at tt and 1.048 at ff_hot. Cause: the OTA's excess phase at f0 changes over the code, the D1/D2 pole (fixed by I_B, slower when hot) against the R_S C_S lead (R and C corners); three attempts in docs/notes/filter-gain-slope.md. The search row itself stays with the loop's half |
+| D13 | the reference code is found for a tone the chain does not make | - | not yet addressed (signoff/pending d13_tone_where_made); chain_1m prints f_out beside f_osc: 980.8 against 989.9 kHz at ss_cold (tree of 42a9d44) |
+| D14 | the search's "100 kHz" and "1 MHz" are currents | - | not yet addressed (signoff/pending d14_search_tones) |
+| D15 | the tracking budget is spent at the 100 kHz end | vi_conv's copy MTCP self-cascoded (docs/notes/filter-dac-copy-cascode.md); dac6's copy MPCP and diode MPIN self-cascoded; R_S centred (docs/notes/filter-tracking-range.md); ref_100k with rows ref_code_100k and track_100k at every corner | nominal met: ref_100k codes 10 / 8 / 46 and f0 at code 27 over f_osc 1.207 / 1.221 / 0.842; ref_1m 24 / 18 / 52 and 1.034 / 1.095 / 0.808 (tt / ss_cold / ff_hot, tree of 42a9d44). The ~20 % rise of f0 over f_osc from 1 MHz to 100 kHz is the output pair P3's gm/Id against the diode P1's (18 % from 0.4 to 4 uA), not made smaller; over seeds: docs/mc.md |
+| D16 | a CAPSEL 0 -> 1 edge stops the oscillator | - | not yet addressed (signoff/pending d16_capsel_restart); the filter's side of the edge recovers in ~230 us at 0.1 uA, ss_cold (docs/notes/filter-dead-op.md) |
+| D17 | osc_cm at CAPSEL = 1 never in CI | - | not yet addressed (signoff/pending d17_osc_cm_capsel1) |
+| D18 | a second, dead DC state of the filter's AC deck | the state named: no DC state, ngspice's 10 us transient op, the power-up before dac6 settled (docs/notes/filter-dead-op.md); the AC decks fall back on a 1 ms settled power-up (optran) and refuse a peak under -30 dB; `filter_powerup` (a 10 us and a 200 us ramp and a 5 us dip, 0.1 uA, code 0; row filter_powerup, 10 seeds at every corner) | met at ss_cold over 10 seeds on the OTA of ff3ba28 (dead_cases 0, wake 53 .. 61 us after the 10 us ramp); the seed 8 case now gives -12.9 dB at code 0. On the present OTA: the CI run |
