@@ -99,13 +99,13 @@ Missed figures are in bold. Each bench's wall and CPU time: docs/bench-times.md.
 
 What stands open is in `signoff/pending`, each with its best figure: osc_irregular at ff_hot
 (runt tone periods that follow the simulator's time step, docs/notes/osc-latch-timestep.md),
-ota_hd2 (the OTA's HD2 under mismatch, D9), pkdet_offset_mc (the detector over 20 seeds, D4), the
-reference code over seeds (D10: inside 6 .. 57 at every corner and over the seeds at tt, not over
-the seeds at ff_hot; one 200 kHz seed gives no value), and the search on the model (row search:
-it ends 1 .. 3 codes above the reference code because the filter's gain rises with the code,
-docs/notes/model-search-gain-slope.md). The model's amplitude, the logic bench and the flow are
-met. The design review's findings D1-D10 and what shows each: `docs/review.md`; the
-crossings: `docs/crossings.md`; the chain over mismatch seeds: `docs/mc.md`.
+ota_hd2 and filter_hd2 (the OTAs' HD2 under mismatch, D9 and D11: the translinear loops and the
+sinks' offsets, docs/notes/filter-hd2-where.md), gain_flat (the filter's peak gain over the code at
+ss_cold and ff_hot, D12, docs/notes/filter-gain-slope.md), pkdet_offset_mc (the detector over 20
+seeds, D4), the reference code over seeds (D10, D15), the search on the model (row search, D12) and
+the calibration loop's review items D13, D14, D16 and D17. The design review's findings and what
+shows each: `docs/review.md`; the crossings: `docs/crossings.md`; the chain over mismatch seeds:
+`docs/mc.md`; each bench's wall and CPU time: `docs/bench-times.md`.
 
 ## Layout
 

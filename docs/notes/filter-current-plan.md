@@ -49,19 +49,19 @@ by a clean sine over fixed seeds; HD2 the worst over the seeds):
 | 8 | 6, MPX 1/2 | | the gain rose with the code at ff_hot, 100 kHz (cascode out of saturation) | no |
 | 9 | 6, MPX 2/2, CMFB diode 0.5/1, C_S 32 fF | see the runs below | | yes |
 
-**Runs of what was kept** (`signoff sim signoff/bident_sine.toml BENCH --corner C --schematic`,
-spice/biquad2.spice for biquad 2 until its layout is redrawn; tree of 6037507 with R_S 0.69/272
-where marked, else 0.69/280):
-- ota_lin, tt, 10 seeds (R_S 272): HD3 -63.8 dBc nominal (row ota_hd3 met; -58.9 at ss_cold, -67.5 at
-  ff_hot by the same bench nominal); HD2 -75.6 .. -51.2 dBc over the seeds, 5 of 10 over the
-  architecture's -60 (row ota_hd2, still pending; -45.4 before); Gm 8.4 .. 9.6 uS.
-- cmfb, tt (R_S 272): phase margin 57.3 deg worst (b2 node 1, 5 uA; limit 55).
-- filter_ac, tt (R_S 272): idd_filter 275 uA nominal (214 before), f0 at code 27 1181 kHz, gain -8.21 dB.
-- chain_1m, tt, nominal: THD -52.6 dBc (HD2 -90.8, HD3 -52.7), amplitude 119.5 mV, reference code
-  21, idd_1m 329.8 uA (337.2 with the logic's 7.4, limit 380).
-- ref_1m, nominal: reference code 21 / 18 / 44 (tt / ss_cold / ff_hot), f0 at code 27 over f_osc
-  1.070 / 1.108 / 0.864; with R_S 272: 18 / 16 / 43 (before, ff3ba28 with the cascoded copy of
-  I_TUN: 28 / 25 / 61).
+**Runs of what was kept** (`signoff sim signoff/bident_sine.toml BENCH --corner C --samples 0`, nominal):
+- First, on the schematic with biquad 2 from spice/biquad2.spice (`--schematic`, tree of 6037507,
+  R_S 0.69/272): ota_lin over 10 seeds at tt, HD2 -75.6 .. -51.2 dBc, 5 of 10 over the
+  architecture's -60 (row ota_hd2, still pending; -45.4 before); cmfb 57.3 deg; filter_ac idd_filter
+  275 uA (214 before). Those chain figures are not the product's: biquad2.spice carries none of the
+  drawn wiring, so in `--schematic` runs biquad 2 sits ~1.34 times above biquads 1 and 3 in f0.
+- Then with biquad 2 redrawn and extracted (docs/notes/layout-biquad2-redraw.md), R_S 0.69/260, ota_in's
+  R_S 0.69/458 (tree of 42a9d44) and 0.69/505 (tree of 6498ea3, marked *), tt / ss_cold / ff_hot:
+  chain_1m THD -55.0 / -51.2* / -55.5* dBc, amplitude 118.8 (458) / 93.0* / 114.1* mV, reference code
+  24 / 19* / 52*, idd_1m 328.4 uA at tt (335.8 with the logic's 7.4, limit 380; 351.2* at ff_hot);
+  chain_200k THD -56.3 / -53.0 / -54.3 dBc, reference code 14 / 14 / 46; cmfb 60.2 / 64.1 / 61.8 deg;
+  ota_lin HD3 -63.3 / -58.9 / -67.0 dBc* (row ota_hd3, -58); filter_ac idd_filter 270 / 252 / 285 uA*,
+  f0 at code 27 over eq. (5) 1.030 / 0.926 / 1.052*; ota_in_tri tail margin 167 / 16.2 / 318 mV*.
 
 **Still open.** The chain over 20 seeds at every corner is in docs/mc.md; the filter-alone bench
 over seeds is filter_hd (docs/notes/filter-hd2-where.md); the gain over the code is filter_gain
