@@ -59,7 +59,7 @@ by a clean sine over fixed seeds; HD2 the worst over the seeds):
   R_S 0.69/458 (tree of 42a9d44) and 0.69/505 (tree of 6498ea3, marked *), tt / ss_cold / ff_hot:
   chain_1m THD -55.0 / -51.2* / -55.5* dBc, amplitude 118.8 (458) / 93.0* / 114.1* mV, reference code
   24 / 19* / 52*, idd_1m 328.4 uA at tt (335.8 with the logic's 7.4, limit 380; 351.2* at ff_hot);
-  chain_200k THD -56.3 / -53.0 / -54.3 dBc, reference code 14 / 14 / 46; cmfb 60.2 / 64.1 / 61.8 deg;
+  chain_200k THD -56.3 / -53.0 / -54.3* dBc, reference code 14 / 14 / 46*; cmfb 60.2 / 64.1 / 61.8 deg;
   ota_lin HD3 -63.3 / -58.9 / -67.0 dBc* (row ota_hd3, -58); filter_ac idd_filter 270 / 252 / 285 uA*,
   f0 at code 27 over eq. (5) 1.030 / 0.926 / 1.052*; ota_in_tri tail margin 167 / 16.2 / 318 mV*.
 
