@@ -106,3 +106,12 @@ time constant under 0.7 ns (a pole above ~230 MHz) with the cascode's share on t
 lead is made by a device that tracks gm(P1) (a replica of the D node at I_B, not a MIM across
 R_S). The ota cell and biquad 2's layout both change with it. Row gain_flat stays on
 signoff/pending.
+
+**With biquad 2 redrawn and extracted.** The figures above are from `--schematic` runs, in which
+biquad 2 came from spice/biquad2.spice; that netlist carries none of the drawn wiring, so biquad 2
+sat ~1.34 times above biquads 1 and 3 in f0. With the redrawn cell extracted and R_S 0.69/260
+(`signoff sim signoff/bident_sine.toml filter_gain --corner C --samples 0`, tree of 42a9d44):
+0.327 dB at tt and 1.048 dB at ff_hot at 1 MHz (0.025 and 0.265 at 100 kHz), the gain rising with
+the code; ss_cold gave no value there (the bench's 15 min time-out on a loaded machine, now 30).
+The drawn nodes' wiring adds lag that the C_S lead, sized on the schematic, no longer meets at tt.
+The clean-clone CI run gives all three corners (README, signoff/pending).
