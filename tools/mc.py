@@ -61,6 +61,7 @@ def main():
                     help="cores each bench's signoff sim uses (signoff sim -j); default: the machine's cores / jobs")
     ap.add_argument("--out", default="build/mc")
     ap.add_argument("--doc", default="docs/mc.md")
+    ap.add_argument("--note", default="", help="a sentence added to the header (what the run was made on)")
     ap.add_argument("--append", action="store_true",
                     help="add this run's tables to the end of the doc instead of writing it anew")
     ap.add_argument("--schematic", action="store_true",
@@ -98,7 +99,8 @@ def main():
          "schematic (xschem netlists of the leaves, kit models with mismatch) with biquad 2 "
          + ("from its schematic, spice/biquad2.spice (--schematic), " if a.schematic else "extracted, ") +
          "not from the model. Not in CI. Each sample is read against the specification's limits on "
-         "the figure (thd <= -42 dBc; amp_1m 80 .. 130 mV) and the reference code's window 6 .. 57.",
+         "the figure (thd <= -42 dBc; amp_1m 80 .. 130 mV) and the reference code's window 6 .. 57."
+         + (" " + a.note if a.note else ""),
          ""]
     bad = 0
     for b, c in runs:
