@@ -44,6 +44,11 @@ signoff run of `.ci/run` on a clean clone at commit 7d22271, schematic with biqu
 -52.57 dBc, 117.3 mV, 6 code steps in the record. `make sim` makes the same plot in build/sim/ (run on a
 clean clone with an empty HOME at commit 1a76690: 13.1 min wall, `make deps` installed matplotlib).
 
+The table below is from the clean-clone CI run at e56524f, before the filter's current plan
+(docs/notes/filter-current-plan.md) and biquad 2's redraw; no CI run of the present tree has
+finished (signoff/pending, ci_time). The present design's figures, each with its run, are in
+docs/review.md (D11 .. D18) and docs/notes/filter-current-plan.md.
+
 <!-- results: begin (written by tools/summary.py from the last signoff run; do not edit) -->
 From `signoff run signoff/bident_sine.toml` at commit e56524f, 2026-12-23 19:27 UTC: xschem netlists of the leaves and kit models; biquad 2 of the filter from its extracted layout (capacitance only) wherever a bench holds the filter, as the netlist column says. Rows search and model_amp are from the real-number model (model/, its parameters written by benches/model_search.py from block runs; the netlist column's word is signoff's); the logic rows from Icarus and OpenROAD; the rest from transistors. A row with samples gives the nominal figure and, in brackets, the range over its fixed mismatch seeds. Only SIGNOFF PASS signs off; what is not met stands in `signoff/pending`.
 
