@@ -66,11 +66,11 @@ not yet addressed (signoff/pending).
 
 | id | finding | shown by | result |
 |---|---|---|---|
-| D11 | mismatch at the slow corner breaks the THD row (HD2 made in biquads 2 and 3) | the current plan changed (I_C = 2 I_DAC, R_S raised at the same Gm, cascoded sinks; docs/notes/filter-current-plan.md, nine attempts); `filter_hd` (benches/filter_hd.py: the filter alone on a clean sine at 200 kHz and 1 MHz, HD2 at each biquad's node 1; row filter_hd2, <= -60 dBc, 10 seeds at every corner); `make mc` (docs/mc.md) | not met. filter_hd over seeds (schematic, tree of 1b5efce): worst HD2 at the output -45.4 / -31.4 / -45.0 dBc (tt 10 seeds / ss_cold 6 / ff_hot 10); made in the OTAs alone: biquad 3's gm3 by its translinear loop (D9's mechanism), biquad 2 by the sinks' mismatch (DC offsets of tens of mV at the nodes, +175 mV on the worst seed) together with the input stage's (docs/notes/filter-hd2-where.md). Sinks 4/2 with the CMFB diode at 1/2 gave 5 .. 9 dB less on two seeds in scratch, not made (the CMFB line's load). chain_1m nominal, tree of 42a9d44: THD -55.0 / -49.9 / -55.4 dBc; idd_1m 328.4 uA at tt (335.8 with the logic's 7.4, limit 380); ota_lin over 10 seeds at tt, schematic: HD2 worst -51.2 dBc (-45.4 before), ota_hd3 -63.8 dBc nominal |
-| D12 | the search ends above the reference code (the gain rises with the code) | the nodes' loss cut (cascoded sinks on a local VNC, 80/2 output cascodes, C_S across R_S; docs/notes/filter-current-plan.md); `filter_gain` (benches/filter_gain.py: the chain's AC peak gain at codes 0 .. 63 and each biquad's Q; row gain_flat, <= 0.25 dB, every corner) | not met. filter_gain on the schematic (tree of 6037507): 0.099 / 0.518 / 0.812 dB at 1 MHz (tt / ss_cold / ff_hot; Q 1.51 .. 1.55 / 1.39 .. 1.40 / 1.63 .. 1.73); with biquad 2 extracted (tree of 42a9d44) 0.327 dB at tt and 1.048 at ff_hot. Cause: the OTA's excess phase at f0 changes over the code, the D1/D2 pole (fixed by I_B, slower when hot) against the R_S C_S lead (R and C corners); three attempts in docs/notes/filter-gain-slope.md. The search row itself stays with the loop's half |
+| D11 | mismatch at the slow corner breaks the THD row (HD2 made in biquads 2 and 3) | the current plan changed (I_C = 2 I_DAC, R_S raised at the same Gm, cascoded sinks; docs/notes/filter-current-plan.md, nine attempts); `filter_hd` (benches/filter_hd.py: the filter alone on a clean sine at 200 kHz and 1 MHz, HD2 at each biquad's node 1; row filter_hd2, <= -60 dBc, 10 seeds at every corner); `make mc` (docs/mc.md) | not met. filter_hd over seeds (schematic, tree of 1b5efce): worst HD2 at the output -45.4 / -31.4 / -45.0 dBc (tt 10 seeds / ss_cold 6 / ff_hot 10); with biquad 2 extracted (the design of 6498ea3, 3 seeds a corner): -48.1 / -44.4 (2 seeds) / -49.6; the chain over 8 seeds at ss_cold (docs/mc.md): THD -44.8 .. -49.2 dBc at 1 MHz, at 200 kHz -34.1 on seed 7 and -42.5 .. -50.9 on the others; made in the OTAs alone: biquad 3's gm3 by its translinear loop (D9's mechanism), biquad 2 by the sinks' mismatch (DC offsets of tens of mV at the nodes, +175 mV on the worst seed) together with the input stage's (docs/notes/filter-hd2-where.md). Sinks 4/2 with the CMFB diode at 1/2 gave 5 .. 9 dB less on two seeds in scratch, not made (the CMFB line's load). chain_1m nominal, tree of 42a9d44: THD -55.0 / -49.9 / -55.4 dBc; idd_1m 328.4 uA at tt (335.8 with the logic's 7.4, limit 380); ota_lin over 10 seeds at tt, schematic: HD2 worst -51.2 dBc (-45.4 before), ota_hd3 -63.8 dBc nominal |
+| D12 | the search ends above the reference code (the gain rises with the code) | the nodes' loss cut (cascoded sinks on a local VNC, 80/2 output cascodes, C_S across R_S; docs/notes/filter-current-plan.md); `filter_gain` (benches/filter_gain.py: the chain's AC peak gain at codes 0 .. 63 and each biquad's Q; row gain_flat, <= 0.25 dB, every corner) | not met. filter_gain on the schematic (tree of 6037507): 0.099 / 0.518 / 0.812 dB at 1 MHz (tt / ss_cold / ff_hot; Q 1.51 .. 1.55 / 1.39 .. 1.40 / 1.63 .. 1.73); with biquad 2 extracted (tree of 42a9d44) 0.327 / 0.287 / 1.048 dB. Cause: the OTA's excess phase at f0 changes over the code, the D1/D2 pole (fixed by I_B, slower when hot) against the R_S C_S lead (R and C corners); three attempts in docs/notes/filter-gain-slope.md. The search row itself stays with the loop's half |
 | D13 | the reference code is found for a tone the chain does not make | - | not yet addressed (signoff/pending d13_tone_where_made); chain_1m prints f_out beside f_osc: 980.8 against 989.9 kHz at ss_cold (tree of 42a9d44) |
 | D14 | the search's "100 kHz" and "1 MHz" are currents | - | not yet addressed (signoff/pending d14_search_tones) |
-| D15 | the tracking budget is spent at the 100 kHz end | vi_conv's copy MTCP self-cascoded (docs/notes/filter-dac-copy-cascode.md); dac6's copy MPCP and diode MPIN self-cascoded; R_S centred (docs/notes/filter-tracking-range.md); ref_100k with rows ref_code_100k and track_100k at every corner | nominal met: ref_100k codes 10 / 8 / 46 and f0 at code 27 over f_osc 1.207 / 1.221 / 0.842; ref_1m 24 / 18 / 52 and 1.034 / 1.095 / 0.808 (tt / ss_cold / ff_hot, tree of 42a9d44). The ~20 % rise of f0 over f_osc from 1 MHz to 100 kHz is the output pair P3's gm/Id against the diode P1's (18 % from 0.4 to 4 uA), not made smaller; over seeds: docs/mc.md |
+| D15 | the tracking budget is spent at the 100 kHz end | vi_conv's copy MTCP self-cascoded (docs/notes/filter-dac-copy-cascode.md); dac6's copy MPCP and diode MPIN self-cascoded; R_S centred (docs/notes/filter-tracking-range.md); ref_100k with rows ref_code_100k and track_100k at every corner | nominal met: ref_100k codes 10 / 8 / 46 and f0 at code 27 over f_osc 1.207 / 1.221 / 0.842; ref_1m 24 / 18 / 52 and 1.034 / 1.095 / 0.808 (tt / ss_cold / ff_hot, tree of 42a9d44); ref_100k over 5 seeds at ss_cold: codes 6 .. 37, f0 over f_osc up to 1.256 (seed 5, over x1.25). The ~20 % rise of f0 over f_osc from 1 MHz to 100 kHz is the output pair P3's gm/Id against the diode P1's (18 % from 0.4 to 4 uA), not made smaller; over seeds: docs/mc.md |
 | D16 | a CAPSEL 0 -> 1 edge stops the oscillator | - | not yet addressed (signoff/pending d16_capsel_restart); the filter's side of the edge recovers in ~230 us at 0.1 uA, ss_cold (docs/notes/filter-dead-op.md) |
 | D17 | osc_cm at CAPSEL = 1 never in CI | - | not yet addressed (signoff/pending d17_osc_cm_capsel1) |
-| D18 | a second, dead DC state of the filter's AC deck | the state named: no DC state, ngspice's 10 us transient op, the power-up before dac6 settled (docs/notes/filter-dead-op.md); the AC decks fall back on a 1 ms settled power-up (optran) and refuse a peak under -30 dB; `filter_powerup` (a 10 us and a 200 us ramp and a 5 us dip, 0.1 uA, code 0; row filter_powerup, 10 seeds at every corner) | met at ss_cold over 10 seeds on the OTA of ff3ba28 (dead_cases 0, wake 53 .. 61 us after the 10 us ramp); the seed 8 case now gives -12.9 dB at code 0. On the present OTA: the CI run |
+| D18 | a second, dead DC state of the filter's AC deck | the state named: no DC state, ngspice's 10 us transient op, the power-up before dac6 settled (docs/notes/filter-dead-op.md); the AC decks fall back on a 1 ms settled power-up (optran) and refuse a peak under -30 dB; `filter_powerup` (a 10 us and a 200 us ramp and a 5 us dip, 0.1 uA, code 0; row filter_powerup, 10 seeds at every corner) | met at ss_cold over 10 seeds on the OTA of ff3ba28 (dead_cases 0, wake 53 .. 61 us after the 10 us ramp); the seed 8 case now gives -12.9 dB at code 0. On the present design (6498ea3, biquad 2 extracted, `--samples 2`): dead_cases 0 at tt, ss_cold and ff_hot on the nominal sample and seeds 1, 2 (ss_cold wake 64 .. 67 us); the 10-seed row not yet run on it |
