@@ -298,6 +298,31 @@ def ac_centres(itun, codes, cpu, tag):
     return out
 
 
+def near_codes(f_tone, f0_c0, f0_c63):
+    """The two codes about the code whose centre is f_tone on the straight line in k = 0.7 +
+    0.7 code/63 through the centres at codes 0 and 63 (f0 ~ proportional to k, eq. 3, 4)."""
+    if not f0_c63 > f0_c0 > 0:
+        raise spectrum.MeasureError(f"the centre does not rise with the code: {f0_c0:.4g} Hz at code 0, "
+                                    f"{f0_c63:.4g} Hz at 63")
+    k_star = 0.7 + 0.7 * (f_tone - f0_c0) / (f0_c63 - f0_c0)
+    c_star = (k_star - 0.7) * 63 / 0.7
+    return sorted({min(63, max(0, int(math.floor(c_star)) + d)) for d in (0, 1)})
+
+
+def nearest_code(centres, f_tone):
+    """The code whose AC centre is nearest f_tone (centres: {code: Hz}; a tie goes to the lower code)."""
+    if not centres:
+        raise spectrum.MeasureError("no AC centre")
+    return min(centres, key=lambda c: (abs(centres[c] - f_tone), c))
+
+
+def print_cpu(cpu):
+    """Each step's CPU time and their sum, cpu_<step>_s and cpu_s."""
+    for name, s in cpu.items():
+        print(f"cpu_{name}_s = {s:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
+
+
 def print_reference(itun, f_osc, ref, centres):
     """Steps 1 and 2's figures: I_TUN, f_osc, the reference code, f0 there and at code 27."""
     print(f"itun_ua = {itun * 1e6:.4f}")
@@ -342,18 +367,15 @@ def main(argv):
         f_osc = osc_frequency(itun, cpu, "trim2", 8)
         # 2. the reference code
         ends = ac_centres(itun, [0, 63, 27], cpu, "ends")
-        k0, k63 = 0.7, 1.4
-        # f0 ~ proportional to k: k at which f0 = f_osc, then the code
-        k_star = k0 + (k63 - k0) * (f_osc - ends[0]) / (ends[63] - ends[0])
-        c_star = (k_star - 0.7) * 63 / 0.7
-        near = sorted({min(63, max(0, int(math.floor(c_star)) + d)) for d in (0, 1)})
+        # f0 ~ proportional to k: the two codes about the one whose centre is f_osc
+        near = near_codes(f_osc, ends[0], ends[63])
         centres = dict(ends)
         rest = [c for c in near if c not in centres]
         # the held code's centre rides in the same AC run; it is no candidate for the reference
         extra = [held] if held is not None and held not in centres and held not in rest else []
         if rest or extra:
             centres.update(ac_centres(itun, rest + extra, cpu, "near"))
-        ref = min((c for c in centres if c not in extra), key=lambda c: abs(centres[c] - f_osc))
+        ref = nearest_code({c: f for c, f in centres.items() if c not in extra}, f_osc)
         if ref_only:
             print_reference(itun, f_osc, ref, centres)
             print(f"cpu_s = {sum(cpu.values()):.1f}")
@@ -398,9 +420,7 @@ wrdata chain.txt v(outp) v(outn) i(vdd_bias) i(vdd_osc) i(vdd_dac) i(vdd_filt) i
     for blk, v in parts.items():
         print(f"idd_{blk}_ua = {v:.2f}")
     print(f"idd_ua = {sum(parts.values()):.2f}")
-    for name, s in cpu.items():
-        print(f"cpu_{name}_s = {s:.1f}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    print_cpu(cpu)
     return 0
 
 

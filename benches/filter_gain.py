@@ -179,9 +179,7 @@ def main(argv):
         print(f"bw3_over_f0_{tag} = {r['bw']:.4f}")
     print(f"gain_spread_db = {worst_spread:.4f}")
     print(f"gain_spread_worst_is_1m = {1 if worst_tag == '1m' else 0}")
-    for name, s in cpu.items():
-        print(f"cpu_{name}_s = {s:.1f}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    chain.print_cpu(cpu)
     return 0
 
 

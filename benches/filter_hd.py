@@ -85,24 +85,6 @@ print vh_v vl_v
     return chain.read_value(text, "vh_v"), chain.read_value(text, "vl_v")
 
 
-def estimate_codes(f_tone, f0_c0, f0_c63):
-    """The two codes about the code whose centre is f_tone on the straight line in k = 0.7 +
-    0.7 code/63 through the centres at codes 0 and 63 (as chain.py places the reference code)."""
-    if not f0_c63 > f0_c0 > 0:
-        raise spectrum.MeasureError(f"the centre does not rise with the code: {f0_c0:.4g} Hz at code 0, "
-                                    f"{f0_c63:.4g} Hz at 63")
-    k_star = 0.7 + 0.7 * (f_tone - f0_c0) / (f0_c63 - f0_c0)
-    c_star = (k_star - 0.7) * 63 / 0.7
-    return sorted({min(63, max(0, int(math.floor(c_star)) + d)) for d in (0, 1)})
-
-
-def nearest_code(centres, f_tone):
-    """The code whose AC centre is nearest f_tone (centres: {code: Hz}; a tie goes to the lower code)."""
-    if not centres:
-        raise spectrum.MeasureError("no AC centre")
-    return min(centres, key=lambda c: (abs(centres[c] - f_tone), c))
-
-
 def deck(itun, code, f_tone, amp, vcm, control, nodeset=""):
     """A deck's body: the core's instances from bias to the kit buffers (chain.core_lines, the
     core's order), the oscillator held in reset, `code` on the kit buffers' inputs (sources vc0 ..
@@ -216,12 +198,12 @@ def tone_run(itun, f_tone, amp, vcm, cpu, tag):
     chain.ngspice(f"ac_ends_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps([0, 63], f_tone, tag), ns),
                   cpu, BY)
     centres = centres_of([0, 63], tag)
-    near = [c for c in estimate_codes(f_tone, centres[0], centres[63]) if c not in centres]
+    near = [c for c in chain.near_codes(f_tone, centres[0], centres[63]) if c not in centres]
     if near:
         chain.ngspice(f"ac_near_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps(near, f_tone, tag), ns),
                       cpu, BY)
         centres.update(centres_of(near, tag))
-    code = nearest_code(centres, f_tone)
+    code = chain.nearest_code(centres, f_tone)
     period = 1 / f_tone
     step = period / STEPS_A_PERIOD
     t_end = (SETTLE_PERIODS + MEASURE_PERIODS + 1) * period
@@ -311,9 +293,7 @@ def main(argv):
     for k, (v, _) in worst.items():
         print(f"{k} = {v:.2f}")
     print(f"hd2_worse_tone_khz = {TONES[worst['hd2_dbc'][1]] / 1e3:.0f}")
-    for name, s in cpu.items():
-        print(f"cpu_{name}_s = {s:.1f}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    chain.print_cpu(cpu)
     return 0
 
 

@@ -419,9 +419,7 @@ def main(argv):
     except (BenchError, chain.BenchError, spectrum.MeasureError, KeyError, ValueError) as e:
         print(f"model_{argv[1]}: {e}", file=sys.stderr)
         return 1
-    for name, s in cpu.items():
-        print(f"cpu_{name}_s = {s:.1f}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    chain.print_cpu(cpu)
     return 0
 
 

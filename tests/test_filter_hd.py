@@ -13,6 +13,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import chain  # noqa: E402
 import filter_hd as fh  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -197,32 +198,32 @@ class WorseOf(unittest.TestCase):
 class Codes(unittest.TestCase):
     def test_estimate_on_a_straight_line(self):
         # f0 proportional to k (0.7 .. 1.4): 1 MHz is at k = 1, code 27
-        self.assertEqual(fh.estimate_codes(1e6, 0.7e6, 1.4e6), [27, 28])
+        self.assertEqual(chain.near_codes(1e6, 0.7e6, 1.4e6), [27, 28])
         # a slope that is not proportional: the line through the ends, not through zero
-        self.assertEqual(fh.estimate_codes(1.1e6, 0.8e6, 1.4e6), [31, 32])
+        self.assertEqual(chain.near_codes(1.1e6, 0.8e6, 1.4e6), [31, 32])
 
     def test_clipped_at_the_ends(self):
-        self.assertEqual(fh.estimate_codes(0.5e6, 0.7e6, 1.4e6), [0])
-        self.assertEqual(fh.estimate_codes(1.6e6, 0.7e6, 1.4e6), [63])
+        self.assertEqual(chain.near_codes(0.5e6, 0.7e6, 1.4e6), [0])
+        self.assertEqual(chain.near_codes(1.6e6, 0.7e6, 1.4e6), [63])
 
     def test_centre_that_does_not_rise_fails(self):
         with self.assertRaises(spectrum.MeasureError):
-            fh.estimate_codes(1e6, 1.4e6, 0.7e6)
+            chain.near_codes(1e6, 1.4e6, 0.7e6)
         with self.assertRaises(spectrum.MeasureError):
-            fh.estimate_codes(1e6, 0.0, 1.4e6)
+            chain.near_codes(1e6, 0.0, 1.4e6)
 
     def test_nearest_either_order(self):
         for centres in ({0: 0.7e6, 63: 1.4e6, 27: 0.996e6, 28: 1.007e6},
                         {28: 1.007e6, 27: 0.996e6, 63: 1.4e6, 0: 0.7e6}):
-            self.assertEqual(fh.nearest_code(centres, 1e6), 27)
-            self.assertEqual(fh.nearest_code(centres, 1.005e6), 28)
+            self.assertEqual(chain.nearest_code(centres, 1e6), 27)
+            self.assertEqual(chain.nearest_code(centres, 1.005e6), 28)
 
     def test_tie_takes_the_lower_code(self):
-        self.assertEqual(fh.nearest_code({28: 1.01e6, 27: 0.99e6}, 1e6), 27)
+        self.assertEqual(chain.nearest_code({28: 1.01e6, 27: 0.99e6}, 1e6), 27)
 
     def test_no_centre_fails(self):
         with self.assertRaises(spectrum.MeasureError):
-            fh.nearest_code({}, 1e6)
+            chain.nearest_code({}, 1e6)
 
 
 class Bench(unittest.TestCase):
