@@ -9,7 +9,7 @@ Method, as the datasheet gives it (one corner, one sample, in $SIGNOFF_DIR):
      side pin load + pkdet's input) is nearest that f_osc. f0 is close to linear in
      k = 0.7 + 0.7 code/63 (eq. 3, 4): AC sweeps at codes 0 and 63 place it, then the codes
      on either side of the estimate decide. The sweeps run in one ngspice run, a code an
-     alterparam on the kit buffers' inputs; the oscillator
+     `alter` of the kit buffers' inputs; the oscillator
      stays in the deck, held in reset, only so that every device draws the same mismatch as in
      the chain (a deck of one sample draws devices in netlist order).
   3. Run the chain (bias, osc, dac6, filter, pkdet, pin load, kit buffers holding the code)
@@ -46,14 +46,22 @@ TARGETS = {"100k": 100e3, "200k": 200e3, "500k": 500e3, "1m": 1e6}
 HZ_PER_AMP = 0.5e12          # eq. (1): f_osc = I_TUN / (2 I_B R1 C_o), 0.5 MHz/uA
 SETTLE_PERIODS = 14          # oscillator start (< 5 us at 1 MHz) plus 3 biquads, 2Q/w0 each
 MEASURE_PERIODS = 8
-# The AC decks' operating point when Newton, gmin stepping and source stepping all fail: ngspice
-# then runs a transient from every node at 0 V with the supply on (its transient op) and keeps the
-# last point. Its default length, 10 us, ended the filter's power-up at ss_cold, 0.17 uA, code 0
-# (seed 8) while dac6's lines still charged: I_C 93 pA against 132 nA, every OTA unbiased, the
-# AC gain -265 dB (design review D18, docs/notes/filter-dead-op.md). The power-up at 0.1 uA settles
-# within ~0.1 ms (benches/filter_powerup.sp); 1 ms at steps of at most 1 us leaves ten times that.
-# Where Newton or a stepping converges the line changes nothing.
-OPTRAN = "optran 1 1 1 1u 1m 0"
+# The AC decks' operating point. OPTRAN: Newton from scratch, then source stepping, then ngspice's
+# transient op, here the settled power-up: a transient from every node at 0 V with the supply on,
+# whose last point is kept. Its default length, 10 us, ended the filter's power-up at ss_cold,
+# 0.17 uA, code 0 (seed 8) while dac6's lines still charged: I_C 93 pA against 132 nA, every OTA
+# unbiased, the AC gain -265 dB (design review D18, docs/notes/filter-dead-op.md). The power-up at
+# 0.1 uA settles within ~0.1 ms (benches/filter_powerup.sp); 1 ms at steps of at most 1 us leaves
+# ten times that. Gmin stepping is left out of the fast path: on the core's AC deck it fails at
+# ss_cold before source stepping converges (6545 Newton iterations, 38 s of CPU an operating point,
+# against 1678 and 10 s by source stepping alone) and at tt it takes 2229 against 1938; where both
+# converged they gave the same AC response to every printed digit (docs/notes/bench-op-cost.md).
+# A code whose AC peak is under MIN_PEAK_DB on the fast path is swept again on the full path
+# (OPTRAN_FULL: Newton, gmin stepping, source stepping, the settled power-up), which found the
+# working state where source stepping first found a dead one (ss_cold, 0.17 uA); the deck prints
+# op_fallback_code = N when it does, and a peak still under MIN_PEAK_DB fails the bench.
+OPTRAN = "optran 1 0 1 1u 1m 0"
+OPTRAN_FULL = "optran 1 1 1 1u 1m 0"
 MIN_PEAK_DB = -30.0          # an AC peak under this is no working operating point: the bench fails
 
 
@@ -209,7 +217,7 @@ cfinn vcn 0 25f
 .control
 set wr_singlescale
 set wr_vecnames
-set numdgt=10
+set numdgt=15
 tran {1 / f_guess / 1000:.4e} {t_end:.4e} 0 {1 / f_guess / 1000:.4e}
 wrdata osc_{tag}.txt v(vcp) v(vcn)
 .endc
@@ -229,28 +237,32 @@ def osc_frequency(itun, cpu, tag, periods):
 
 def ac_deck(itun, f_nom, codes, per_decade, prefix):
     """The AC deck's body: bias, oscillator (held in reset), dac6, filter, detector and the kit
-    buffers as in the core, the code on the buffers' inputs (an alterparam and reset a code),
-    the 0.5 pF a side pin load, a 1 V differential drive at VDD/2; |OUTP - OUTN| in dB over
-    f_nom/2.5 .. 2.5 f_nom at per_decade points a decade, written to PREFIX_<code>.txt.
-    The operating point's last resort is the settled power-up (OPTRAN, set once before the
-    first reset: the times outlast a reset, the three switches return to their defaults)."""
+    buffers as in the core, the code on the buffers' inputs (sources vc0 .. vc5, changed by
+    `alter` between codes: no reset, so the circuit is parsed and set up once), the 0.5 pF a side
+    pin load, a 1 V differential drive at VDD/2; |OUTP - OUTN| in dB over f_nom/2.5 .. 2.5 f_nom at
+    per_decade points a decade, written to PREFIX_<code>.txt. Each code's operating point is found
+    afresh (an `ac` finds its own) on OPTRAN's fast path, and a code whose peak is under
+    MIN_PEAK_DB is swept again on OPTRAN_FULL's path."""
+    vdd = float(env("SIGNOFF_VDD"))
+    sweep = f"ac dec {per_decade} {f_nom / 2.5:.4e} {f_nom * 2.5:.4e}\nlet g = vdb(outp, outn)\n"
     steps = ""
     for code in codes:
-        sets = "".join(f"alterparam c{i}={v}\n" for i, v in enumerate(bits(code)))
-        steps += (f"{sets}reset\nac dec {per_decade} {f_nom / 2.5:.4e} {f_nom * 2.5:.4e}\n"
-                  f"let g = vdb(outp, outn)\nwrdata {prefix}_{code}.txt g\n")
+        sets = "".join(f"alter vc{i} dc = {vdd * v:g}\n" for i, v in enumerate(bits(code)))
+        steps += (f"{sets}{sweep}let pk = vecmax(g)\n"
+                  f"if pk < {MIN_PEAK_DB:g}\n  echo op_fallback_code = {code}\n  {OPTRAN_FULL}\n"
+                  + "".join(f"  {ln}\n" for ln in sweep.splitlines())
+                  + f"  {OPTRAN}\nend\nwrdata {prefix}_{code}.txt g\n")
     return f"""
-.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
 {supplies(itun, ["bias", "osc", "dac", "filt", "pkd", "buf"])}* the oscillator held in reset; CAPSEL low
 vrst rst_n 0 0
 vcapsel capsel 0 0
-* the code into the core's kit buffers, as the logic gives it
-vc0 ci0 0 {{c0*vdd}}
-vc1 ci1 0 {{c1*vdd}}
-vc2 ci2 0 {{c2*vdd}}
-vc3 ci3 0 {{c3*vdd}}
-vc4 ci4 0 {{c4*vdd}}
-vc5 ci5 0 {{c5*vdd}}
+* the code into the core's kit buffers, as the logic gives it (alter sets each code)
+vc0 ci0 0 0
+vc1 ci1 0 0
+vc2 ci2 0 0
+vc3 ci3 0 0
+vc4 ci4 0 0
+vc5 ci5 0 0
 * the detector's controls into their buffers: no clear, tracking, HIT clear off, update on
 vclr clr_i 0 0
 vtrack track_i 0 {{vdd}}
@@ -266,8 +278,8 @@ cloadn outn 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-set numdgt=10
-* last resort of the operating point: the power-up from 0 V, settled (OPTRAN in benches/chain.py)
+set numdgt=15
+* the operating points' path: Newton, source stepping, the settled power-up (OPTRAN in benches/chain.py)
 {OPTRAN}
 {steps}.endc
 """
@@ -391,7 +403,7 @@ def main(argv):
 .control
 set wr_singlescale
 set wr_vecnames
-set numdgt=10
+set numdgt=15
 tran {step:.4e} {t_end:.4e} 0 {step:.4e}
 wrdata chain.txt v(outp) v(outn) i(vdd_bias) i(vdd_osc) i(vdd_dac) i(vdd_filt) i(vdd_pkd) i(vdd_buf)
 .endc

@@ -7,11 +7,13 @@ oscillator's own residue. Method (one corner, one sample, in $SIGNOFF_DIR):
      +-(VH - VL) differentially, so its fundamental is 8 (VH - VL) / pi^2 peak (eq. 7's
      source), about the thresholds' middle (VH + VL) / 2.
   2. For each tone, 200 kHz and 1 MHz: I_TUN at the nominal 0.5 MHz/uA of eq. 1 (0.4 and 2 uA)
-     into dac6's input. One operating point at code 0 from scratch; every later deck of the tone
-     starts its operating point from it (.nodeset of every node): at tt that converges in a few
-     Newton steps where the search from scratch takes ~15 s of CPU a deck; at ss_cold, 1 MHz it
-     can take longer than from scratch. Every deck's last resort is chain.py's settled power-up
-     (OPTRAN, design review D18), not ngspice's 10 us transient op.
+     into dac6's input. Every operating point is found from scratch on chain.py's path (OPTRAN:
+     Newton, source stepping, the settled power-up of design review D18), an AC code whose peak
+     is under MIN_PEAK_DB again on the full path (OPTRAN_FULL, with gmin stepping), as in
+     chain.ac_deck. (A first cut started every later deck from the first's operating point by a
+     .nodeset of every node: Newton then took ~60 iterations, but ngspice's matrix load with 423
+     node sets took ~0.26 s an iteration against ~3 ms without, so a deck cost as much as from
+     scratch; docs/notes/bench-op-cost.md.)
      The code from the bench's own AC runs, found as chain.py finds the
      reference code: centres (the peak of |OUTP - OUTN|, pin load in place) at codes 0 and 63
      place the straight line in k (eq. 3, 4), the two codes about its estimate decide; the code
@@ -37,7 +39,6 @@ usage: python3 benches/filter_hd.py
 """
 import math
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -85,14 +86,14 @@ print vh_v vl_v
     return chain.read_value(text, "vh_v"), chain.read_value(text, "vl_v")
 
 
-def deck(itun, code, f_tone, amp, vcm, control, nodeset=""):
+def deck(itun, code, f_tone, amp, vcm, control):
     """A deck's body: the core's instances from bias to the kit buffers (chain.core_lines, the
     core's order), the oscillator held in reset, `code` on the kit buffers' inputs (sources vc0 ..
     vc5, which `alter` may change), the detector's controls, the 0.5 pF a side pin load; the
     filter's input driven behind 1 kohm with the oscillator's C_o (2 pF a side) by a differential
     source about `vcm`: a sine of `amp` peak at f_tone for the transient, 1 V for AC; `control`:
-    the .control block's commands, after chain.py's OPTRAN (the operating point's last resort is the
-    settled power-up, design review D18); `nodeset`: .nodeset lines (nodeset_lines) or none."""
+    the .control block's commands, after chain.py's OPTRAN (the operating point's path, whose last
+    resort is the settled power-up, design review D18)."""
     vdd = float(chain.env("SIGNOFF_VDD"))
     code_src = "".join(f"vc{i} ci{i} 0 {vdd * b:g}\n" for i, b in enumerate(chain.bits(code)))
     return f"""
@@ -116,11 +117,11 @@ con finn 0 2p
 {chain.core_lines(INSTANCES)}* pin load: 0.5 pF per side
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
-{nodeset}.control
+.control
 set wr_singlescale
 set wr_vecnames
-set numdgt=10
-* last resort of every operating point: the settled power-up (OPTRAN in benches/chain.py, D18)
+set numdgt=15
+* the operating points' path: Newton, source stepping, the settled power-up (OPTRAN in benches/chain.py, D18)
 {chain.OPTRAN}
 {control}.endc
 """
@@ -132,46 +133,18 @@ def set_code(code):
     return "".join(f"alter vc{i} dc = {vdd * b:g}\n" for i, b in enumerate(chain.bits(code)))
 
 
-def nodeset_lines(path):
-    """.nodeset lines of every node voltage in an ngspice `print all > PATH` file after an `op`
-    (lines `name = number`); branch currents and the devices' own internal nodes (names with '#')
-    are left out. A line of another form, or no node at all, fails."""
-    try:
-        with open(path) as f:
-            lines = [ln.strip() for ln in f if ln.strip()]
-    except OSError as e:
-        raise spectrum.MeasureError(f"cannot read {path}: {e}") from e
-    out = []
-    for n, ln in enumerate(lines, start=1):
-        m = re.fullmatch(r"(\S+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", ln)
-        if not m:
-            raise spectrum.MeasureError(f"{path}:{n}: not `name = number`: {ln!r}")
-        name, value = m.groups()
-        if not math.isfinite(float(value)):
-            raise spectrum.MeasureError(f"{path}:{n}: not finite: {ln!r}")
-        if "#" not in name:
-            out.append(f".nodeset v({name})={value}\n")
-    if not out:
-        raise spectrum.MeasureError(f"{path}: no node voltage")
-    return "".join(out)
-
-
-def operating_point(itun, f_tone, amp, vcm, cpu, tag):
-    """The .nodeset lines of the tone's operating point at code 0, found from scratch (chain.py's
-    OPTRAN the last resort, as in every deck), for the tone's later decks."""
-    control = f"op\nprint all > op_{tag}.txt\n"
-    chain.ngspice(f"op_{tag}", deck(itun, 0, f_tone, amp, vcm, control), cpu, BY)
-    return nodeset_lines(os.path.join(chain.env("SIGNOFF_DIR"), f"op_{tag}.txt"))
-
-
 def ac_steps(codes, f_tone, tag):
     """For each code: the code, then AC over f/2.5 .. 2.5 f at 100 points a decade (f0 spans 0.6 ..
-    1.45 f_osc over the codes and corners, chain.py), |OUTP - OUTN| in dB to ac_TAG_CODE.txt."""
+    1.45 f_osc over the codes and corners, chain.py), |OUTP - OUTN| in dB to ac_TAG_CODE.txt; a peak
+    under MIN_PEAK_DB is swept again on chain.OPTRAN_FULL's path (op_fallback_code printed)."""
+    sweep = (f"ac dec 100 {f_tone / 2.5:.4e} {f_tone * 2.5:.4e}\n"
+             "let g = vdb(outp, outn)\n")
     out = ""
     for c in codes:
-        out += set_code(c)
-        out += (f"ac dec 100 {f_tone / 2.5:.4e} {f_tone * 2.5:.4e}\n"
-                f"let g = vdb(outp, outn)\nwrdata ac_{tag}_{c}.txt g\n")
+        out += set_code(c) + sweep + "let pk = vecmax(g)\n"
+        out += (f"if pk < {MIN_PEAK_DB:g}\n  echo op_fallback_code = {c}\n  {chain.OPTRAN_FULL}\n"
+                + "".join(f"  {ln}\n" for ln in sweep.splitlines()) + f"  {chain.OPTRAN}\nend\n")
+        out += f"wrdata ac_{tag}_{c}.txt g\n"
     return out
 
 
@@ -189,18 +162,16 @@ def centres_of(codes, tag):
 
 
 def tone_run(itun, f_tone, amp, vcm, cpu, tag):
-    """(code, centres, figures) of one tone: the operating point at code 0, then the code as
-    chain.py finds the reference code (AC centres at codes 0 and 63 place the straight line in k,
-    the two codes about its estimate decide, the nearest centre wins), then the transient at that
-    code; every deck after the first starts from the first's operating point."""
+    """(code, centres, figures) of one tone: the code as chain.py finds the reference code (AC
+    centres at codes 0 and 63 place the straight line in k, the two codes about its estimate
+    decide, the nearest centre wins), then the transient at that code."""
     d = chain.env("SIGNOFF_DIR")
-    ns = operating_point(itun, f_tone, amp, vcm, cpu, tag)
-    chain.ngspice(f"ac_ends_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps([0, 63], f_tone, tag), ns),
+    chain.ngspice(f"ac_ends_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps([0, 63], f_tone, tag)),
                   cpu, BY)
     centres = centres_of([0, 63], tag)
     near = [c for c in chain.near_codes(f_tone, centres[0], centres[63]) if c not in centres]
     if near:
-        chain.ngspice(f"ac_near_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps(near, f_tone, tag), ns),
+        chain.ngspice(f"ac_near_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps(near, f_tone, tag)),
                       cpu, BY)
         centres.update(centres_of(near, tag))
     code = chain.nearest_code(centres, f_tone)
@@ -210,7 +181,7 @@ def tone_run(itun, f_tone, amp, vcm, cpu, tag):
     nodes = " ".join(f"v({n})" for pair in NODES.values() for n in pair)
     control = (f"save {nodes}\ntran {step:.4e} {t_end:.4e} 0 {step:.4e}\n"
                f"wrdata hd_{tag}.txt {nodes}\n")
-    chain.ngspice(f"hd_{tag}", deck(itun, code, f_tone, amp, vcm, control, ns), cpu, BY)
+    chain.ngspice(f"hd_{tag}", deck(itun, code, f_tone, amp, vcm, control), cpu, BY)
     return code, centres, tone_figures(os.path.join(d, f"hd_{tag}.txt"))
 
 

@@ -57,7 +57,7 @@ TONES = {"1m": 1.85e-6, "100k": 0.17e-6}   # I_TUN, A: ~1 MHz and ~100 kHz at tt
 PK_TONE_HZ = {"1m": 1e6, "100k": 1e5}     # the detector's runs: its ratios and droop at the tone
 ANCHORS = [0, 63]                          # AC anchor codes before the near ones
 WIDTH_RATIO = 0.95                         # the Q fit's level: 1 - delta (delta 5 %)
-OSC_PERIODS = 8
+OSC_PERIODS = 5
 SOURCES = ["benches/model_search_tb.sv", "model/osc_model.sv", "model/filter_model.sv",
            "model/pkdet_model.sv", "rtl/cal_ctrl.sv"]
 # No convergence options on the operating points: with source stepping first (.option
@@ -108,22 +108,23 @@ def osc_point(itun, cpu, tag):
 
 def dac_bits(itun, cpu, tag):
     """(w_0 .. w_5 in A, sum error of code 63 in A): operating points of bias, osc (in reset)
-    and dac6 as the core's own first instances, the code on dac6's B inputs."""
+    and dac6 as the core's own first instances, the code on dac6's B inputs (sources vb0 .. vb5,
+    changed by `alter` between codes: the deck is set up once)."""
+    vdd = float(chain.env("SIGNOFF_VDD"))
     codes = [0] + [1 << b for b in range(6)] + [63]
     steps = ""
     for c in codes:
-        steps += "".join(f"alterparam c{i}={v}\n" for i, v in enumerate(chain.bits(c)))
-        steps += f"reset\nop\nprint i(vdd_dac)\n"
+        steps += "".join(f"alter vb{i} dc = {vdd * v:g}\n" for i, v in enumerate(chain.bits(c)))
+        steps += "op\nprint i(vdd_dac)\n"
     body = f"""
-.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
 {chain.supplies(itun, ["bias", "osc", "dac"])}vrst rst_n 0 0
 vcapsel capsel 0 0
-vb0 b0 0 {{c0*vdd}}
-vb1 b1 0 {{c1*vdd}}
-vb2 b2 0 {{c2*vdd}}
-vb3 b3 0 {{c3*vdd}}
-vb4 b4 0 {{c4*vdd}}
-vb5 b5 0 {{c5*vdd}}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
 {chain.core_lines(["xbias", "xosc", "xdac"])}.control
 {steps}.endc
 """

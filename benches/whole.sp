@@ -66,7 +66,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * ten digits: at 84 us a 5-digit time column repeats points 1 ns apart (whole_post refuses it)
-set numdgt=10
+set numdgt=15
 tran 2n 84u 0 5n
 wrdata whole.txt v(outp) v(outn) v(start) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(done) v(tone)
 .endc

@@ -104,6 +104,16 @@ class SpreadAndWorst(unittest.TestCase):
 
 
 class Deck(unittest.TestCase):
+    def setUp(self):
+        self.old = os.environ.get("SIGNOFF_VDD")
+        os.environ["SIGNOFF_VDD"] = "1.8"
+
+    def tearDown(self):
+        if self.old is None:
+            os.environ.pop("SIGNOFF_VDD", None)
+        else:
+            os.environ["SIGNOFF_VDD"] = self.old
+
     def test_probe_after_mid_code_only(self):
         text = filter_gain.deck(0.2e-6, 100e3, "gain_t")
         self.assertEqual(text.count("wrdata gain_t_nodes.txt"), 1)

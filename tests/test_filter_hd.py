@@ -112,52 +112,6 @@ class ToneFigures(unittest.TestCase):
         self.assertAlmostEqual(fh.tone_figures(self.path)["amp_mv"], 25.0, delta=0.1)
 
 
-class Nodeset(unittest.TestCase):
-    """The operating point handed from the tone's first deck to its later ones."""
-    OP = ("b0 = 4.6721394789e-09\n"
-          "xfilt.xcore.m1p = 9.1274063199e-01\n"
-          "xfilt.xcore.xb2.xgm1.xm1.msky130_fd_pr__nfet_01v8_lvt#body = 1.2e-01\n"
-          "vdd_filt#branch = 2.5645e-04\n"
-          "\n"
-          "icp = 1.2532201986e+00\n")
-
-    def setUp(self):
-        self.dir = tempfile.TemporaryDirectory()
-        self.path = os.path.join(self.dir.name, "op.txt")
-
-    def tearDown(self):
-        self.dir.cleanup()
-
-    def write(self, text):
-        with open(self.path, "w") as f:
-            f.write(text)
-
-    def test_node_voltages_only(self):
-        self.write(self.OP)
-        self.assertEqual(fh.nodeset_lines(self.path).splitlines(),
-                         [".nodeset v(b0)=4.6721394789e-09",
-                          ".nodeset v(xfilt.xcore.m1p)=9.1274063199e-01",
-                          ".nodeset v(icp)=1.2532201986e+00"])
-
-    def test_garbled_line_fails(self):
-        self.write(self.OP.replace("9.1274063199e-01", "9.12x4063199e-01"))
-        with self.assertRaises(spectrum.MeasureError):
-            fh.nodeset_lines(self.path)
-        self.write(self.OP + "Error: no convergence\n")
-        with self.assertRaises(spectrum.MeasureError):
-            fh.nodeset_lines(self.path)
-
-    def test_no_node_or_no_file_fails(self):
-        self.write("vdd_filt#branch = 2.5645e-04\n")
-        with self.assertRaises(spectrum.MeasureError):
-            fh.nodeset_lines(self.path)
-        self.write("")
-        with self.assertRaises(spectrum.MeasureError):
-            fh.nodeset_lines(self.path)
-        with self.assertRaises(spectrum.MeasureError):
-            fh.nodeset_lines(os.path.join(self.dir.name, "none.txt"))
-
-
 def figs(hd2, hd3, thd, b1, b2):
     return {"thd_dbc": thd, "hd2_dbc": hd2, "hd3_dbc": hd3, "amp_mv": 100.0,
             "hd2_b1_dbc": b1, "hd2_b2_dbc": b2, "hd2_b3_dbc": hd2}

@@ -189,7 +189,7 @@ xbh hit 0 0 vdd_buf vdd_buf hit_l sky130_fd_sc_hd__buf_2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set numdgt=10
+set numdgt=15
 tran {step:.4e} {p['end']:.6e} 0 {step:.4e}
 wrdata {{DATA}} v(hit) v(amp) v(xpkd.hold) v(xpkd.hb) v(xpkd.vz) v(sh0) v(sh1)
 .endc

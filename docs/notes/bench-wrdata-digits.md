@@ -12,3 +12,11 @@ it.
 **Fix.** `set numdgt=10` before `wrdata` in benches/whole.sp and in every deck of benches/chain.py
 (the other decks that write records had it). The same record with the repeated points dropped
 reads thd -49.79 dBc, 91.45 mV, 5 code steps (whole_post on a copy, ss_cold).
+
+**Again, at fifteen digits.** model_search at ss_cold, seed 1 (`signoff sim ... --samples 2`, the
+oscillator record of 5 periods): the detector's run at 100 kHz (benches/lib/pkdet_params.py) cut
+its step to ~1e-17 s at a source's corner at 460 us, and ten of its points printed as
+4.6000000000e-04, so the record was refused ("time does not increase"). `set numdgt=15` in every
+deck that writes a record for a measure (benches/chain.py, benches/filter_hd.py, benches/whole.sp,
+pkdet_params.py) prints time to 1e-19 s there; `numdgt=15` was checked to print 16 significant
+digits in ngspice 45.
