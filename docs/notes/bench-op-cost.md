@@ -59,3 +59,44 @@ periods and 2 us).
 Checked after the change (`signoff sim`, biquad 2 extracted): filter_gain at ff_hot gave
 gain_spread_1m 1.0489 dB as before (1.048); ref_100k at ss_cold code 8 and f0 at code 27 over
 f_osc 1.2214, as before, in 134 s of CPU against ~244.
+
+**What is left over the time limit.** `.ci/run` on a clean clone of f6b5931 (started 09:24 UTC, 8
+cores): the measurement tests, the logic's benches and synthesis took 9 min; signoff's run of
+bident_sine then ran the chains first (the same figures as before the change, to every printed
+digit: chain_1m THD -55.22 / -51.24 / -55.45 dBc, chain_200k -56.32 / -53.04 / -54.28, amplitude
+109.10 / 92.95 / 114.09 and 98.04 / 88.70 / 79.54 mV, tt / ss_cold / ff_hot) and had finished 30
+of model_search's 60 runs 66 min into the signoff run, at 6 to 8 minutes of CPU each. CPU time
+with 8 runs sharing the machine is about twice a run's alone (model_search's AC deck of tt, seed 1:
+22.5 s alone, 48 s in CI), so the run's CPU adds up as follows (model_search and the chains: each
+run's `cpu_s` in this CI run; ref and filter_hd: `cpu_s` of `signoff sim` runs of the same
+benches with 8 runs at once, 09:00 and 08:00 UTC; whole and the rest: estimates from the wall
+times of e56524f's run in docs/bench-times.md, deck benches printing no CPU time):
+
+| part | runs | CPU a run in CI (s) | CPU (h) |
+|---|---|---|---|
+| model_search (row search, locked: 20 seeds x 3 corners) | 60 | 360 .. 640 | ~8 |
+| chains | 6 | 790 .. 1170 | 1.6 |
+| whole | 3 | ~1500 | 1.3 |
+| ref_100k, ref_200k, ref_1m (nominal, 10 seeds at tt for two rows) | 29 | ~300 | 2.4 |
+| filter_hd (5 seeds x 3 corners) | 15 | ~500 | 2.1 |
+| the rest (osc_reg, osc_hold's 10 seeds, pkdet_droop's 20, filter_powerup, filter_gain, faults) | | | ~3.5 |
+
+About 19 h, 2.4 h on 8 cores (an estimate, not a finished run): the cuts above bought little against model_search's 60 runs, and
+the nominal rows alone (chains, whole, ref, osc_reg, faults) come to ~1.2 h on 8 cores. The search
+row's runs need ~2 min each for the whole to fit, a quarter of what they take. Their cost is the
+AC operating points (8 to 10 a run, 2000 to 6500 Newton iterations each from scratch on the
+current filter; ngspice gives the next code no start from the last code's solution: an `ac`
+starts from the junctions' initial values, and a .nodeset of every node is slower than none), the
+oscillator record at a 1000th of a period (2 runs of ~25 s alone), and the detector's runs. Not
+done, each a way on: find the reference code by one transient in place of AC sweeps (the filter's
+phase at f_osc crosses zero at the centre, ~6 degrees a code with three biquads of Q 1.5, so the
+code can be stepped in one run); take the model's f0 law from the near codes alone and drop the
+two end sweeps; make the filter's DC solution easier for Newton (which node stalls it was not
+found).
+
+**Runs of the changed benches** (`signoff sim`, biquad 2 extracted, 10:45 .. 11:40 UTC, six runs at
+once): ref_100k / ref_200k / ref_1m at ff_hot codes 46 / 46 / 52, f0 at code 27 over f_osc 0.842 /
+0.842 / 0.809, as before; filter_gain at tt 0.329 dB (0.327 before); model_agree at tt
+amp_err_db 0.054; filter_powerup 0 dead cases at tt, ff_hot and ss_cold, and over the 10 seeds at
+ss_cold; filter_hd nominal HD2 -66.2 / -65.9 / -68.1 dBc (tt / ss_cold / ff_hot); model_search at
+ff_hot seed 2 code_error 3, seed 1 no value (signoff/pending, row search).
