@@ -65,7 +65,9 @@ cores): the measurement tests, the logic's benches and synthesis took 9 min; sig
 bident_sine then ran the chains first (the same figures as before the change, to every printed
 digit: chain_1m THD -55.22 / -51.24 / -55.45 dBc, chain_200k -56.32 / -53.04 / -54.28, amplitude
 109.10 / 92.95 / 114.09 and 98.04 / 88.70 / 79.54 mV, tt / ss_cold / ff_hot) and had finished 30
-of model_search's 60 runs 66 min into the signoff run, at 6 to 8 minutes of CPU each. CPU time
+of model_search's 60 runs 66 min into the signoff run, at 6 to 8 minutes of CPU each. The run was
+stopped at 10:45 UTC with 33 of the 60 finished (32 with a figure), before its other benches had
+started, so it gave no verdict. CPU time
 with 8 runs sharing the machine is about twice a run's alone (model_search's AC deck of tt, seed 1:
 22.5 s alone, 48 s in CI), so the run's CPU adds up as follows (model_search and the chains: each
 run's `cpu_s` in this CI run; ref and filter_hd: `cpu_s` of `signoff sim` runs of the same
