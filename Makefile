@@ -102,7 +102,11 @@ layout:
 	@grep -q "^magic drc count: 0$$" build/layout/magic.log || { grep -i "error\|drc count" build/layout/magic.log; echo "layout: Magic's DRC is not clean"; exit 1; }
 	@test -s build/layout/biquad2.mag && test -s build/layout/biquad2.gds || { echo "layout: no biquad2.mag/.gds"; exit 1; }
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/biquad2.gds build/layout/biquad_layout.png
-	@echo "layout: build/layout/biquad2.mag, build/layout/biquad_layout.png (docs/plots/biquad_layout.png is a copy of it)"
+	@# biquad 2 for the chip's benches: signoff's own extraction (signoff extract, the netlist that
+	@# signoff/biquad.toml simulates) with its parallel fingers merged (docs/notes/bench-op-cost.md)
+	signoff extract signoff/biquad.toml biquad2 >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) tools/merge_parallel.py build/extracted/biquad2.spice build/layout/biquad2_pex.spice
+	@echo "layout: build/layout/biquad2.mag, biquad2_pex.spice (fingers merged), biquad_layout.png (docs/plots/biquad_layout.png is a copy of it)"
 
 clean:
 	rm -rf build

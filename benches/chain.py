@@ -62,6 +62,18 @@ MEASURE_PERIODS = 8
 # op_fallback_code = N when it does, and a peak still under MIN_PEAK_DB fails the bench.
 OPTRAN = "optran 1 0 1 1u 1m 0"
 OPTRAN_FULL = "optran 1 1 1 1u 1m 0"
+# The detector's controls in every AC deck: holding (TRACK and UPD low, no clear, HIT clear off).
+# Tracking, the detector's hold loop has its DC solution only where its comparator sits at the
+# trip point; Newton took 2.4 times the iterations there (six decks, tt / ss_cold / ff_hot, 1 MHz
+# and 100 kHz), and the filter's AC centre moved 0.07 % at most (a code is 1.1 .. 1.4 %); the
+# detector's input pair still loads OUTP and OUTN (docs/notes/bench-op-cost.md).
+DETECTOR_HELD = """* the detector's controls into their buffers: holding (no clear, no tracking, HIT clear off,
+* no update), so that its hold loop leaves the operating point one solution
+vclr clr_i 0 0
+vtrack track_i 0 0
+vfclr fclr_i 0 0
+vupd upd_i 0 0
+"""
 MIN_PEAK_DB = -30.0          # an AC peak under this is no working operating point: the bench fails
 
 
@@ -236,10 +248,10 @@ def osc_frequency(itun, cpu, tag, periods):
 
 
 def ac_deck(itun, f_nom, codes, per_decade, prefix):
-    """The AC deck's body: bias, oscillator (held in reset), dac6, filter, detector and the kit
-    buffers as in the core, the code on the buffers' inputs (sources vc0 .. vc5, changed by
-    `alter` between codes: no reset, so the circuit is parsed and set up once), the 0.5 pF a side
-    pin load, a 1 V differential drive at VDD/2; |OUTP - OUTN| in dB over f_nom/2.5 .. 2.5 f_nom at
+    """The AC deck's body: bias, oscillator (held in reset), dac6, filter, detector (holding,
+    DETECTOR_HELD) and the kit buffers as in the core, the code on the buffers' inputs (sources vc0 .. vc5, changed by
+    `alter` between codes: no reset, so the circuit is parsed and set up once), the detector
+    holding (DETECTOR_HELD), the 0.5 pF a side pin load, a 1 V differential drive at VDD/2; |OUTP - OUTN| in dB over f_nom/2.5 .. 2.5 f_nom at
     per_decade points a decade, written to PREFIX_<code>.txt. Each code's operating point is found
     afresh (an `ac` finds its own) on OPTRAN's fast path, and a code whose peak is under
     MIN_PEAK_DB is swept again on OPTRAN_FULL's path."""
@@ -263,12 +275,7 @@ vc2 ci2 0 0
 vc3 ci3 0 0
 vc4 ci4 0 0
 vc5 ci5 0 0
-* the detector's controls into their buffers: no clear, tracking, HIT clear off, update on
-vclr clr_i 0 0
-vtrack track_i 0 {{vdd}}
-vfclr fclr_i 0 0
-vupd upd_i 0 {{vdd}}
-* AC drive of the filter's input, differential 1 V, common mode VDD/2
+{DETECTOR_HELD}* AC drive of the filter's input, differential 1 V, common mode VDD/2
 vfinp finp 0 dc {{vdd/2}} ac 0.5
 vfinn finn 0 dc {{vdd/2}} ac -0.5
 {core_lines(["xbias", "xosc", "xdac", "xfilt", "xpkd", "xbc0", "xbc1", "xbc2", "xbc3", "xbc4", "xbc5",
@@ -296,8 +303,8 @@ def live_centre(freq, gain_db, code):
 
 def ac_centres(itun, codes, cpu, tag):
     """Centre frequency of the filter's AC response at each code, in one ngspice run: bias,
-    oscillator (held in reset), dac6, filter, detector and the kit buffers as in the core, the
-    code on the buffers' inputs, the 0.5 pF a side pin load; the peak of |OUTP - OUTN| for a 1 V
+    oscillator (held in reset), dac6, filter, detector (holding) and the kit buffers as in the
+    core, the code on the buffers' inputs, the 0.5 pF a side pin load; the peak of |OUTP - OUTN| for a 1 V
     differential input, placed by spectrum.ac_peak on a sweep of 100 points a decade over
     f_nominal/2.5 .. 2.5 f_nominal (f0 spans 0.6 .. 1.45 f_osc over the codes and corners)."""
     f_nom = itun * HZ_PER_AMP

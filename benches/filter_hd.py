@@ -28,7 +28,8 @@ oscillator's own residue. Method (one corner, one sample, in $SIGNOFF_DIR):
      MIN_AMP_MV is no working filter: the run fails.
 Every deck holds the core's instances from bias to the kit buffers in the core's order (a seed
 draws the same devices as in the chain), the oscillator held in reset, the code on the kit
-buffers' inputs, the detector tracking, the 0.5 pF a side pin load.
+buffers' inputs, the detector tracking (holding in the AC decks, chain.DETECTOR_HELD), the 0.5 pF
+a side pin load.
 Prints `name = number`: VH, VL, the triangle's height and the drive; per tone (suffix _200k,
 _1m) I_TUN, the code and its AC centre, thd_dbc, hd2_dbc, hd3_dbc, amp_mv at the output and
 hd2_b1_dbc, hd2_b2_dbc, hd2_b3_dbc at each biquad's node 1 (biquad 3's is the output); then the
@@ -57,6 +58,13 @@ TONES = {"200k": 200e3, "1m": 1e6}
 # 1 MHz; tt, seed 1, 200 kHz, where biquad 2's node 1 reads -40.8 dBc), and HD2 within 0.01 dB of
 # a run at reltol 1e-4 (the same seed and tone).
 SETTLE_PERIODS = 6
+# The detector in the transient: tracking, as in the chain (its input pair loads OUTP and OUTN).
+TRACKING = """* the detector's controls into their buffers: no clear, tracking, HIT clear off, update on
+vclr clr_i 0 0
+vtrack track_i 0 {vdd}
+vfclr fclr_i 0 0
+vupd upd_i 0 {vdd}
+"""
 MEASURE_PERIODS = 4
 STEPS_A_PERIOD = 100
 MIN_PEAK_DB = -30.0          # an AC peak under this is a dead operating point (D18): the run fails
@@ -86,27 +94,24 @@ print vh_v vl_v
     return chain.read_value(text, "vh_v"), chain.read_value(text, "vl_v")
 
 
-def deck(itun, code, f_tone, amp, vcm, control):
+def deck(itun, code, f_tone, amp, vcm, control, held=False):
     """A deck's body: the core's instances from bias to the kit buffers (chain.core_lines, the
     core's order), the oscillator held in reset, `code` on the kit buffers' inputs (sources vc0 ..
-    vc5, which `alter` may change), the detector's controls, the 0.5 pF a side pin load; the
+    vc5, which `alter` may change), the detector's controls (tracking; holding when `held`, as
+    in chain.ac_deck, for the AC decks), the 0.5 pF a side pin load; the
     filter's input driven behind 1 kohm with the oscillator's C_o (2 pF a side) by a differential
     source about `vcm`: a sine of `amp` peak at f_tone for the transient, 1 V for AC; `control`:
     the .control block's commands, after chain.py's OPTRAN (the operating point's path, whose last
     resort is the settled power-up, design review D18)."""
     vdd = float(chain.env("SIGNOFF_VDD"))
     code_src = "".join(f"vc{i} ci{i} 0 {vdd * b:g}\n" for i, b in enumerate(chain.bits(code)))
+    detector = chain.DETECTOR_HELD if held else TRACKING
     return f"""
 {chain.supplies(itun, ["bias", "osc", "dac", "filt", "pkd", "buf"])}* the oscillator held in reset; CAPSEL low
 vrst rst_n 0 0
 vcapsel capsel 0 0
 * the code into the core's kit buffers, as the logic gives it
-{code_src}* the detector's controls into their buffers: no clear, tracking, HIT clear off, update on
-vclr clr_i 0 0
-vtrack track_i 0 {{vdd}}
-vfclr fclr_i 0 0
-vupd upd_i 0 {{vdd}}
-* the drive: a clean sine at the triangle's fundamental, {amp * 1e3:.2f} mV peak differential, common mode
+{code_src}{detector}* the drive: a clean sine at the triangle's fundamental, {amp * 1e3:.2f} mV peak differential, common mode
 * at the thresholds' middle ({vcm:.4f} V), behind 1 kohm with the oscillator's C_o (2 pF a side); 1 V for AC
 vsp sp 0 dc {vcm:.6f} ac 0.5 sin({vcm:.6f} {amp / 2:.6e} {f_tone:.6e})
 vsn sn 0 dc {vcm:.6f} ac -0.5 sin({vcm:.6f} {-amp / 2:.6e} {f_tone:.6e})
@@ -166,13 +171,13 @@ def tone_run(itun, f_tone, amp, vcm, cpu, tag):
     centres at codes 0 and 63 place the straight line in k, the two codes about its estimate
     decide, the nearest centre wins), then the transient at that code."""
     d = chain.env("SIGNOFF_DIR")
-    chain.ngspice(f"ac_ends_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps([0, 63], f_tone, tag)),
-                  cpu, BY)
+    chain.ngspice(f"ac_ends_{tag}",
+                  deck(itun, 0, f_tone, amp, vcm, ac_steps([0, 63], f_tone, tag), held=True), cpu, BY)
     centres = centres_of([0, 63], tag)
     near = [c for c in chain.near_codes(f_tone, centres[0], centres[63]) if c not in centres]
     if near:
-        chain.ngspice(f"ac_near_{tag}", deck(itun, 0, f_tone, amp, vcm, ac_steps(near, f_tone, tag)),
-                      cpu, BY)
+        chain.ngspice(f"ac_near_{tag}",
+                      deck(itun, 0, f_tone, amp, vcm, ac_steps(near, f_tone, tag), held=True), cpu, BY)
         centres.update(centres_of(near, tag))
     code = chain.nearest_code(centres, f_tone)
     period = 1 / f_tone

@@ -55,10 +55,20 @@ def main():
     if not configs:
         print("no signoff configuration")
         failed += 1
+    # the configurations run side by side: the small one (biquad 2's own sign-off) fills the cores
+    # that the large one leaves idle in its last checks, in place of running after it
+    jobs = []
     for c in configs:
         rel = os.path.relpath(c, ROOT)
         log = os.path.join(ROOT, "build", "test", os.path.basename(c) + ".log")
-        rc, dt = run(f"signoff run {rel}", log)
+        stream = open(log, "w")
+        jobs.append((rel, log, stream, time.time(),
+                     subprocess.Popen(f"signoff run {rel}", cwd=ROOT, stdout=stream,
+                                      stderr=subprocess.STDOUT, shell=True)))
+    for rel, log, stream, t0, proc in jobs:
+        rc = proc.wait()
+        dt = time.time() - t0
+        stream.close()
         with open(log) as f:
             text = f.read()
         print(text[-20000:])

@@ -9,8 +9,9 @@ ITUN_CP is sourced by the PMOS diode MPIN (the oscillator sinks I_TUN there); MP
 the NMOS diode array MND (75 units). The output branch holds 63 fixed units (k = 0.7) and 2^j units
 for bit j, each bit behind an NMOS switch driven by B0..B5 (CMOS, from kit buffers): I_C =
 (63 + code)/75 I_TUN = 1.20 (0.7 + 0.7 code/63) I_TUN (a = 1.20, not the plan's 1.11: with 81 units the
-reference code sat at 34, not 27, at 1 MHz at tt; docs/notes/filter-ref-code-centre.md). Every unit is a separate instance (vector
-names). I_C sinks from the PMOS diode MPC, whose gate ICP is the line of every OTA and CMFB tail.
+reference code sat at 34, not 27, at 1 MHz at tt; docs/notes/filter-ref-code-centre.md). Each array is one instance of its unit with mult = N
+(the kit's mismatch falls as 1/sqrt(mult), as for N units; one instance, not N, for the simulator:
+docs/notes/bench-op-cost.md). I_C sinks from the PMOS diode MPC, whose gate ICP is the line of every OTA and CMFB tail.
 A cascode (MNCAS, biased by MPCB/MNCB1/MNCB2) holds the unit drains at the array's VDS.
 Current: 3 I_TUN + I_C = 8.4 uA at I_TUN = 2 uA, code 27.} -40 -760 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
@@ -35,18 +36,18 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=ITUN_CP}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l7 lab=PCP}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l8 lab=VDD}
 T {1:1 copy of I_TUN into the NMOS array, lower half of a composite under MPCPC: its drain PCP sits where MPIN's PIN does, whatever VN does} 40 196 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MND[74:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MND W=2 L=4 nf=1 mult=75 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l9 lab=VN}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=VN}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l12 lab=VSS}
-T {Diode array, 75 units W/L = 2/4: unit current I_TUN/75 (1.3 .. 67 nA, weak inversion); WL = 8 um2 for matching} 40 356 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MU[62:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+T {Diode array, 75 units W/L = 2/4 (one instance, mult = 75): unit current I_TUN/75 (1.3 .. 67 nA, weak inversion); WL = 8 um2 for matching} 40 356 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MU W=2 L=4 nf=1 mult=63 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l13 lab=DF}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=VN}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l16 lab=VSS}
-T {Fixed part, 63 units: k = 0.7 at code 0 (a k = 63/75 = 0.84)} 40 516 0 0 0.2 0.2 {}
+T {Fixed part, 63 units (one instance, mult = 63): k = 0.7 at code 0 (a k = 63/75 = 0.84)} 40 516 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MSF W=4 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l17 lab=CX}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=VDD}
@@ -58,67 +59,67 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=l21 lab=DB0}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l22 lab=VN}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l24 lab=VSS}
-T {Bit 0: 1 unit (separate instances)} 40 836 0 0 0.2 0.2 {}
+T {Bit 0: 1 unit} 40 836 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MS0 W=4 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l25 lab=CX}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l26 lab=B0}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l27 lab=DB0}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l28 lab=VSS}
 T {Bit 0 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 67 nA} 40 996 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MB1[1:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MB1 W=2 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1090 0 1 {name=l29 lab=DB1}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l30 lab=VN}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l32 lab=VSS}
-T {Bit 1: 2 units (separate instances)} 40 1156 0 0 0.2 0.2 {}
+T {Bit 1: 2 units (one instance, mult = 2)} 40 1156 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MS1 W=4 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l33 lab=CX}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l34 lab=B1}
 C {devices/lab_pin.sym} 20 1310 0 1 {name=l35 lab=DB1}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l36 lab=VSS}
 T {Bit 1 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 67 nA} 40 1316 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MB2[3:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MB2 W=2 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l37 lab=DB2}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l38 lab=VN}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l40 lab=VSS}
-T {Bit 2: 4 units (separate instances)} 540 36 0 0 0.2 0.2 {}
+T {Bit 2: 4 units (one instance, mult = 4)} 540 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 160 0 0 {name=MS2 W=4 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l41 lab=CX}
 C {devices/lab_pin.sym} 480 160 0 0 {name=l42 lab=B2}
 C {devices/lab_pin.sym} 520 190 0 1 {name=l43 lab=DB2}
 C {devices/lab_pin.sym} 520 160 0 1 {name=l44 lab=VSS}
 T {Bit 2 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 67 nA} 540 196 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 320 0 0 {name=MB3[7:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 320 0 0 {name=MB3 W=2 L=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 290 0 1 {name=l45 lab=DB3}
 C {devices/lab_pin.sym} 480 320 0 0 {name=l46 lab=VN}
 C {devices/lab_pin.sym} 520 350 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 520 320 0 1 {name=l48 lab=VSS}
-T {Bit 3: 8 units (separate instances)} 540 356 0 0 0.2 0.2 {}
+T {Bit 3: 8 units (one instance, mult = 8)} 540 356 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 480 0 0 {name=MS3 W=4 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 450 0 1 {name=l49 lab=CX}
 C {devices/lab_pin.sym} 480 480 0 0 {name=l50 lab=B3}
 C {devices/lab_pin.sym} 520 510 0 1 {name=l51 lab=DB3}
 C {devices/lab_pin.sym} 520 480 0 1 {name=l52 lab=VSS}
 T {Bit 3 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 67 nA} 540 516 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 640 0 0 {name=MB4[15:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 640 0 0 {name=MB4 W=2 L=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 610 0 1 {name=l53 lab=DB4}
 C {devices/lab_pin.sym} 480 640 0 0 {name=l54 lab=VN}
 C {devices/lab_pin.sym} 520 670 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 520 640 0 1 {name=l56 lab=VSS}
-T {Bit 4: 16 units (separate instances)} 540 676 0 0 0.2 0.2 {}
+T {Bit 4: 16 units (one instance, mult = 16)} 540 676 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MS4 W=4 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l57 lab=CX}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l58 lab=B4}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l59 lab=DB4}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l60 lab=VSS}
 T {Bit 4 switch, W/L = 4/0.5: drop < 5 mV at 32 units x 67 nA} 540 836 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 960 0 0 {name=MB5[31:0] W=2 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 960 0 0 {name=MB5 W=2 L=4 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l61 lab=DB5}
 C {devices/lab_pin.sym} 480 960 0 0 {name=l62 lab=VN}
 C {devices/lab_pin.sym} 520 990 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 520 960 0 1 {name=l64 lab=VSS}
-T {Bit 5: 32 units (separate instances)} 540 996 0 0 0.2 0.2 {}
+T {Bit 5: 32 units (one instance, mult = 32)} 540 996 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1120 0 0 {name=MS5 W=4 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1090 0 1 {name=l65 lab=CX}
 C {devices/lab_pin.sym} 480 1120 0 0 {name=l66 lab=B5}

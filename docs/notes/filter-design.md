@@ -43,7 +43,7 @@ gate line of one node. VBN is a port of `filter` for the interface but is not us
   units), the VCM halves into an nfet 1/2 diode whose gate is VCMFB; each OTA sink (2/2) takes I_C.
   Every current in the loop scales with I_C, so the margin holds over the control range.
 - dac6: PMOS lvt 16/4 diode at ITUN_CP (sources I_TUN); a 16/4 copy into an 81-unit nfet 2/4 diode
-  array; output units: 63 fixed + 2^j for bit j (every unit a separate instance), each bit behind an
+  array; output units: 63 fixed + 2^j for bit j (each array one instance with mult = its units), each bit behind an
   nfet 4/0.5 switch; an NMOS cascode (24/1, biased by a third I_TUN copy through 40/1 and 20/1
   diodes) holds the unit drains at the array's VDS; I_C into a PMOS lvt 16/2 diode (ICP).
   I_C = (63 + code)/81 I_TUN = 1.11 (0.7 + 0.7 code/63) I_TUN.
