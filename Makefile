@@ -4,6 +4,7 @@
 #   make test      what CI runs: measurement tests, then signoff run on every configuration
 #   make load-sweep  the filter's gain against the pin load (design review R2)
 #   make layout    the drawn biquad 2 (Magic, batch) -> build/layout/biquad2.mag (+ .gds), and its PNG
+#   make pex       biquad 2 for the chip's benches: signoff extract, fingers merged -> build/layout/biquad2_pex.spice
 #   make crossings the short benches and chain_1m at the crossings, once (docs/crossings.md)
 #   make cpu       each bench's CPU time at typical against its budget, into docs/bench-times.md
 #   make mc        chain_1m and chain_200k over 20 fixed mismatch seeds at tt, ss_cold and ff_hot (docs/mc.md)
@@ -23,7 +24,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt
 B ?= osc_span
 C ?= tt
 
-.PHONY: search-plot netlist sim test bench clean rtl-build rtl-test typical slow fast corner results summary load-sweep layout \
+.PHONY: search-plot netlist sim test bench clean rtl-build rtl-test typical slow fast corner results summary load-sweep layout pex \
         crossings mc deps cpu logic-tb datasheet
 
 netlist: $(NETLISTS)
@@ -34,7 +35,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@$(XSCHEM) -o build/xschem xschem/$*.sch >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
 
-bench: netlist layout rtl-build
+bench: netlist layout pex rtl-build
 	signoff sim signoff/bident_sine.toml $(B) --corner $(C)
 
 # The Python packages that the measurements and the plot import (numpy, matplotlib), where missing
@@ -43,7 +44,7 @@ deps:
 
 # The whole generator at typical (the main job): sine at the reset code, START, the first steps.
 WHOLE_RUN := build/signoff/bident_sine.sim.whole/spec/whole/tt
-sim: deps netlist layout rtl-build
+sim: deps netlist layout pex rtl-build
 	signoff sim signoff/bident_sine.toml whole --corner tt
 	@mkdir -p build/sim
 	$(PYTHON) tools/plot_sine.py $(WHOLE_RUN)/whole.txt build/sim/whole.png "whole generator, tt, reset code 27 (schematic, biquad 2 extracted)"
@@ -54,33 +55,33 @@ BENCHES := osc_span osc_start osc_cm vi_loop cmfb chain_200k chain_1m whole
 typical: ; $(MAKE) corner CORNER=tt
 slow:    ; $(MAKE) corner CORNER=ss_cold
 fast:    ; $(MAKE) corner CORNER=ff_hot
-corner: netlist layout rtl-build
+corner: netlist layout pex rtl-build
 	@for b in $(BENCHES); do signoff sim signoff/bident_sine.toml $$b --corner $(CORNER) || exit 1; done
 
 # R2's record: the filter's gain at code 27 against the pin load 0 .. 1 pF a side, at typical
-load-sweep: netlist layout
+load-sweep: netlist layout pex
 	signoff sim signoff/bident_sine.toml load_sweep --corner tt --out build/load_sweep
 
 # The crossings of process, supply, temperature and passives that the three corners do not hold
 # (crossings/crossings.toml, outside signoff/ so CI does not run it): each block's short benches and
 # chain_1m, two runs at a time; the figures go into docs/crossings.md. About 1.5 h of CPU.
 JOBS ?= 2
-crossings: netlist layout rtl-build
+crossings: netlist layout pex rtl-build
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # Each bench's CPU time at tt against the architecture's budgets, into the README (D6)
-cpu: netlist layout rtl-build
+cpu: netlist layout pex rtl-build
 	$(PYTHON) tools/cpu.py --jobs 3
 
 # Mismatch of the chain at every corner: chain_1m and chain_200k over 20 fixed seeds at tt, ss_cold
 # and ff_hot (THD, HD2, HD3, amplitude, reference code), recorded in docs/mc.md with the run.
 # Failures are recorded too. MC_FLAGS=--schematic takes biquad 2 from spice/biquad2.spice.
-mc: netlist layout rtl-build
+mc: netlist layout pex rtl-build
 	$(PYTHON) tools/mc.py --samples 20 --corners tt,ss_cold,ff_hot --jobs $(JOBS) $(MC_FLAGS)
 
 # Every row at every corner (signoff run, 30 .. 35 min on 8 cores), then the README's results table.
 RUN_DIR := build/signoff/bident_sine
-results: netlist layout rtl-build
+results: netlist layout pex rtl-build
 	@mkdir -p build/signoff
 	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!README.md' || echo ' with uncommitted changes')" > $(RUN_DIR).commit
 	@cp $(RUN_DIR).commit build/signoff/biquad.commit
@@ -102,11 +103,15 @@ layout:
 	@grep -q "^magic drc count: 0$$" build/layout/magic.log || { grep -i "error\|drc count" build/layout/magic.log; echo "layout: Magic's DRC is not clean"; exit 1; }
 	@test -s build/layout/biquad2.mag && test -s build/layout/biquad2.gds || { echo "layout: no biquad2.mag/.gds"; exit 1; }
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/biquad2.gds build/layout/biquad_layout.png
-	@# biquad 2 for the chip's benches: signoff's own extraction (signoff extract, the netlist that
-	@# signoff/biquad.toml simulates) with its parallel fingers merged (docs/notes/bench-op-cost.md)
+	@echo "layout: build/layout/biquad2.mag, biquad_layout.png (docs/plots/biquad_layout.png is a copy of it)"
+
+# biquad 2 for the chip's benches (signoff/bident_sine.toml, its key extracted): signoff's own
+# extraction (signoff extract, the netlist that signoff/biquad.toml simulates) with its parallel
+# fingers merged into one instance each (docs/notes/bench-op-cost.md). Apart from layout, so that a
+# layout which no longer matches its schematic (biquad.toml's planted fault) still builds.
+pex: layout
 	signoff extract signoff/biquad.toml biquad2 >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	$(PYTHON) tools/merge_parallel.py build/extracted/biquad2.spice build/layout/biquad2_pex.spice
-	@echo "layout: build/layout/biquad2.mag, biquad2_pex.spice (fingers merged), biquad_layout.png (docs/plots/biquad_layout.png is a copy of it)"
 
 clean:
 	rm -rf build
@@ -145,5 +150,5 @@ search-plot: deps
 # What CI runs (.ci/run calls it): leaves netlisted, the logic built, then tests/run.py, which
 # runs the measurement tests, the logic's benches and `signoff run` on each configuration,
 # prints signoff/pending and closes with "N passed, N failed".
-test: netlist layout rtl-build
+test: netlist layout pex rtl-build
 	$(PYTHON) tests/run.py

@@ -102,3 +102,72 @@ once): ref_100k / ref_200k / ref_1m at ff_hot codes 46 / 46 / 52, f0 at code 27 
 amp_err_db 0.054; filter_powerup 0 dead cases at tt, ff_hot and ss_cold, and over the 10 seeds at
 ss_cold; filter_hd nominal HD2 -66.2 / -65.9 / -68.1 dBc (tt / ss_cold / ff_hot); model_search at
 ff_hot seed 2 code_error 3, seed 1 no value (signoff/pending, row search).
+
+## Second round (commit 845778d)
+
+**Where the time went after the first fix.** Timed on this machine, with other runs beside, the
+project's benches a run (`signoff sim`, biquad 2 extracted; model_search's with the detector holding, step 1 below): model_search 283 ..
+375 s of CPU a sample (osc 100 .. 115, dac 25 .. 35, AC 85 at tt and 180 at ss_cold, detector 45 ..
+55, Icarus 20), osc_hold ~400 s a run (13 runs), osc_reg ~1450 s wall a run, pkdet_droop ~160
+(23 runs), pkdet_step ~210, filter_hd ~200 (18 runs), ref ~200 (29 runs), filter_powerup ~240 (13
+runs). Summed with the locked rows' runs (chains, whole, the search's 60), the signoff run came to
+about 17 h of CPU in CI's sharing, near 2.4 h on 8 cores, still over the 7200 s (an estimate from
+these runs, not a finished run). An ngspice start with the kit parses its 159079 lines in ~4.6 s
+(the core's deck); a run of the core's deck holds 5823 equations.
+
+**1. The detector's controls in the AC decks.** The detector tracking (TRACK and UPD high) has a
+DC solution only where its comparator sits at its trip point. Six AC decks (model_search's, tt and
+ss_cold seeds 1 and 2 and ff_hot seed 2, 1 MHz and 100 kHz; each two codes), Newton iterations
+summed over the deck, all runs 8 at once:
+
+| detector in the AC deck | iterations, six decks | CPU, six decks | f0 against tracking |
+|---|---|---|---|
+| tracking (as before) | 33353 | 424 s | - |
+| clear and HIT clear (CLR, FCLR high), tracking | 18005 | 272 s | -0.004 .. -0.169 % |
+| holding (TRACK, UPD low), chosen | 10641 | 176 s | -0.007 .. -0.070 % |
+| holding and clear | 10584 .. 10719 | 167 s | -0.004 .. -0.183 % |
+| no detector | 14862 | 198 s | +0.05 .. +0.14 % |
+
+A code is 1.1 .. 1.4 % of f0, so holding moves a reference code only where f_osc sits within ~5 %
+of a code's edge. The AC decks (chain.ac_deck and filter_hd's AC decks) now hold the detector
+(chain.DETECTOR_HELD); filter_hd's transient keeps it tracking, as in the chain. Not kept, each
+tried on the same decks: Newton first then source stepping (`optran 0 0 1`, ~8 % fewer
+iterations), gmin stepping alone (more iterations, and one deck failed into the transient op),
+spice3 source stepping of 4 or 10 steps (failed), the transient op alone (ends on a state that is
+no DC solution), a higher itl1 (no change).
+
+Checked after it (`signoff sim`): ref_1m at tt code 24 and f0 at code 27 over f_osc 1.0336 (1.034
+before); ref_100k at ss_cold code 9, 1.2207; ref_200k at ff_hot 46, 0.8395; filter_gain at tt
+0.3291 dB (0.329); model_agree at tt 0.055 dB; model_search at tt seeds 1 and 2 code_error 2 and 1
+(seed 1 at 1 MHz: reference 38 as before, found 40 against 39), at ss_cold seeds 1 and 2 code_error
+1 and 1 (seed 2's 1 MHz reference 20 against 19 before). The AC part of a model_search sample fell
+from ~187 s to ~85 s at tt.
+
+**2. One instance for parallel devices.** Each kit transistor costs a model evaluation and, with
+sky130's mismatch, a model card of its own. dac6 held 217 transistors, its unit arrays as vector
+instances (MND[74:0], MU[62:0], MB1[1:0] .. MB5[31:0]); biquad 2's extraction held 326, its fingers
+one instance each. dac6's arrays are now one instance each with mult = N (xschem/dac6.sch), and
+the chip's benches simulate biquad 2 as signoff's own extraction (`signoff extract
+signoff/biquad.toml biquad2`, the very netlist signoff simulates for it, byte for byte) with its
+parallel fingers merged by tools/merge_parallel.py (94 instances, mult = m = the fingers' count,
+areas and perimeters their mean; `extracted` of biquad2 in signoff/bident_sine.toml, which signoff
+holds to the schematic and to Magic's capacitance). The kit's mismatch falls as 1/sqrt(l w mult),
+as for the same number of units drawn apart, so the statistics stay those of the units; each
+seed's draws differ from before (fewer devices draw). biquad 2's own sign-off keeps the fingers.
+
+ref_1m's end codes alone (codes 0, 27, 63, tt, nominal): 5823 -> 3698 equations, 18.8 -> 12.6 s
+of CPU (two runs side by side), the same Newton iterations (1794 / 1811); f0 at every code within
+0.0024 % and the response within 0.001 dB of the fingers' netlist (a scratch merge of both cells,
+10.6 s against 19.0). By `signoff sim`: ref_1m at tt gave every printed figure as before (code 24,
+f_osc 1003.578 kHz, f0 at code 27 1037.274 kHz, 1.0336); ref_100k at ss_cold code 9 as before, f0 at
+code 27 over f_osc 1.2214 against 1.2207. An extraction of the .mag by a Magic script of the
+project's own was tried first and dropped: its wiring was 133 fF under signoff's (6753 against
+6886 fF) and moved f0 at code 27 by +0.6 % at tt.
+
+**3. The CI harness.** The two signoff configurations run side by side (tests/run.py), so that
+biquad 2's sign-off fills the cores that the large run leaves idle in its last checks.
+
+**4. Rows cut for CI's time** (signoff/pending, ci_time and mismatch): osc_hold_drift_mc,
+ref_code_200k_mc, ref_code_1m_mc and filter_powerup_mc run 3 seeds of the 10 asked, filter_hd2 3
+seeds a corner (5 before, 10 asked). pkdet_offset_mc keeps its 20 (its miss stands on one seed not
+known by number) and the search row its locked 60 runs.
