@@ -171,3 +171,18 @@ biquad 2's sign-off fills the cores that the large run leaves idle in its last c
 ref_code_200k_mc, ref_code_1m_mc and filter_powerup_mc run 3 seeds of the 10 asked, filter_hd2 3
 seeds a corner (5 before, 10 asked). pkdet_offset_mc keeps its 20 (its miss stands on one seed not
 known by number) and the search row its locked 60 runs.
+
+**The clean-clone run.** `.ci/run` on a clean clone of 6fe8cbc (empty HOME, 8 cores, nothing else
+running; started 19:36 UTC): the tests and the logic took under 1 min; model_search's 60 runs
+238 s of CPU each on average (469 .. 676 before), the chains 466 .. 652 (790 .. 1170); the last
+60 runs had all started 54 min into the run; osc_reg's three runs started only at 73 min, in the
+rows' order, and ran ~25 min each, so the run ended on them and on the planted faults after them.
+The signoff runs took 5912 s (both configurations side by side), the whole .ci/run about 5950 s:
+302 passed, 1 failed. biquad: SIGNOFF PASS. bident_sine: SIGNOFF FAIL on the faults check alone:
+the planted ota_in R_S slip gave amp_err_db 0.698 against model_amp's 1 dB, so model_amp no longer
+catches it; it is now the pending row bident_sine:faults:ota_in_rs_digit_dropped (the row's limit
+and the fault are unchanged). Every other failed row was on signoff/pending. A first run, of 845778d, was stopped at 80 min: biquad 2's planted layout fault no
+longer built, since `make layout` ran signoff extract, whose match refuses a layout that differs
+from its schematic; `make pex` is now apart from `make layout`. After this run osc_irregular, the
+row of osc_reg, moved to the head of the project's rows, so that its runs start with the
+project's first (not run through .ci/run since).
