@@ -67,6 +67,12 @@ OPTRAN_FULL = "optran 1 1 1 1u 1m 0"
 # trip point; Newton took 2.4 times the iterations there (six decks, tt / ss_cold / ff_hot, 1 MHz
 # and 100 kHz), and the filter's AC centre moved 0.07 % at most (a code is 1.1 .. 1.4 %); the
 # detector's input pair still loads OUTP and OUTN (docs/notes/bench-op-cost.md).
+DETECTOR_TRACKING = """* the detector's controls into their buffers: no clear, tracking, HIT clear off, update on
+vclr clr_i 0 0
+vtrack track_i 0 {vdd}
+vfclr fclr_i 0 0
+vupd upd_i 0 {vdd}
+"""
 DETECTOR_HELD = """* the detector's controls into their buffers: holding (no clear, no tracking, HIT clear off,
 * no update), so that its hold loop leaves the operating point one solution
 vclr clr_i 0 0
@@ -177,12 +183,7 @@ def core_instance(itun, code, rst_delay=None):
 {supplies(itun, ["bias", "osc", "dac", "filt", "pkd", "buf"])}{rst}rrst rst_src rst_n 1k
 vcapsel capsel_src 0 0
 rcapsel capsel_src capsel 1k
-{code_src}* the detector's controls held: no clear, tracking, HIT clear off, update on
-vclr clr_i 0 0
-vtrack track_i 0 {{vdd}}
-vfclr fclr_i 0 0
-vupd upd_i 0 {{vdd}}
-{drive}xcore vdd_bias vdd_osc vdd_dac vdd_filt vdd_pkd vdd_buf 0 itun iref capsel rst_n
+{code_src}{DETECTOR_TRACKING}{drive}xcore vdd_bias vdd_osc vdd_dac vdd_filt vdd_pkd vdd_buf 0 itun iref capsel rst_n
 + ci0 ci1 ci2 ci3 ci4 ci5 clr_i track_i fclr_i upd_i {fin} vcp vcn outp outn tone hit
 + b0 b1 b2 b3 b4 b5 bident_sine_core
 * pin load: 0.5 pF per side, capacitive only (the next stage's gate)
@@ -249,9 +250,10 @@ def osc_frequency(itun, cpu, tag, periods):
 
 def ac_deck(itun, f_nom, codes, per_decade, prefix):
     """The AC deck's body: bias, oscillator (held in reset), dac6, filter, detector (holding,
-    DETECTOR_HELD) and the kit buffers as in the core, the code on the buffers' inputs (sources vc0 .. vc5, changed by
-    `alter` between codes: no reset, so the circuit is parsed and set up once), the detector
-    holding (DETECTOR_HELD), the 0.5 pF a side pin load, a 1 V differential drive at VDD/2; |OUTP - OUTN| in dB over f_nom/2.5 .. 2.5 f_nom at
+    DETECTOR_HELD) and the kit buffers as in the core, the code on the buffers' inputs (sources
+    vc0 .. vc5, changed by `alter` between codes: no reset, so the circuit is parsed and set up
+    once), the 0.5 pF a side pin load, a 1 V differential drive at VDD/2; |OUTP - OUTN| in dB over
+    f_nom/2.5 .. 2.5 f_nom at
     per_decade points a decade, written to PREFIX_<code>.txt. Each code's operating point is found
     afresh (an `ac` finds its own) on OPTRAN's fast path, and a code whose peak is under
     MIN_PEAK_DB is swept again on OPTRAN_FULL's path."""

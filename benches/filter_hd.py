@@ -58,13 +58,6 @@ TONES = {"200k": 200e3, "1m": 1e6}
 # 1 MHz; tt, seed 1, 200 kHz, where biquad 2's node 1 reads -40.8 dBc), and HD2 within 0.01 dB of
 # a run at reltol 1e-4 (the same seed and tone).
 SETTLE_PERIODS = 6
-# The detector in the transient: tracking, as in the chain (its input pair loads OUTP and OUTN).
-TRACKING = """* the detector's controls into their buffers: no clear, tracking, HIT clear off, update on
-vclr clr_i 0 0
-vtrack track_i 0 {vdd}
-vfclr fclr_i 0 0
-vupd upd_i 0 {vdd}
-"""
 MEASURE_PERIODS = 4
 STEPS_A_PERIOD = 100
 MIN_PEAK_DB = -30.0          # an AC peak under this is a dead operating point (D18): the run fails
@@ -105,7 +98,7 @@ def deck(itun, code, f_tone, amp, vcm, control, held=False):
     resort is the settled power-up, design review D18)."""
     vdd = float(chain.env("SIGNOFF_VDD"))
     code_src = "".join(f"vc{i} ci{i} 0 {vdd * b:g}\n" for i, b in enumerate(chain.bits(code)))
-    detector = chain.DETECTOR_HELD if held else TRACKING
+    detector = chain.DETECTOR_HELD if held else chain.DETECTOR_TRACKING
     return f"""
 {chain.supplies(itun, ["bias", "osc", "dac", "filt", "pkd", "buf"])}* the oscillator held in reset; CAPSEL low
 vrst rst_n 0 0
