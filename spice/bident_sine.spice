@@ -4,14 +4,20 @@
 * logic (CLK, RST_N, START) enter through kit buffers, then threshold bridges; the logic's
 * outputs leave through level bridges into the core's kit buffers (code, detector controls) and
 * one kit buffer for DONE. Needs spice/osc.spice, biquad.spice, filter.spice, core.spice.
+* $ROOT in the logic's path (cal_rtl, at the end) stands for the project's root: signoff
+* replaces it, and it is replaced by the root's path wherever the netlist is run outside sign-off.
 *
 * Ports:
 *   VDD, VSS     supply 1.62 .. 1.98 V, ground
-*   ITUN         in, tuning current INTO the pin, 0.1 .. 5 uA (f_osc ~ 0.5 MHz/uA)
+*   ITUN         in, tuning current INTO the pin, 0.1 .. 5 uA; f_osc 0.51 .. 0.64 MHz/uA at tt (5
+*                and 0.1 uA), 0.36 .. 0.92 MHz/uA over the corners and the pin range (osc_span by
+*                signoff sim, schematic, docs/notes/filter-dac-copy-cascode.md), so I_TUN is set to
+*                the wanted tone on each part
 *   IREF         in, reference current INTO the pin, 5 uA
 *   CAPSEL       in, CMOS: 0 = 100 kHz .. 1 MHz
 *   START        in, CMOS: a rising edge starts a calibration
-*   RST_N        in, CMOS, active low, asynchronous
+*   RST_N        in, CMOS, active low, asynchronous; held low at power-up until VDD has settled
+*                (the logic's flops have no power-on reset)
 *   CLK          in, CMOS, 1 MHz +-10 %
 *   OUTP, OUTN   out, the differential sine, common mode VDD/2; load 0.5 pF a side (outside)
 *   DONE         out, CMOS

@@ -7,7 +7,10 @@
 *              supply, 1.62 .. 1.98 V, one port a block so that a bench can measure each
 *              block's current (the top ties them into the one VDD pin)
 *   VSS        ground
-*   ITUN       in, tuning current INTO the pin, 0.1 .. 5 uA (f_osc ~ 0.5 MHz/uA)
+*   ITUN       in, tuning current INTO the pin, 0.1 .. 5 uA; f_osc 0.51 .. 0.64 MHz/uA at tt (5 and
+*              0.1 uA), 0.36 .. 0.92 MHz/uA over the corners and the pin range (osc_span by signoff
+*              sim, schematic, docs/notes/filter-dac-copy-cascode.md), so I_TUN is set to the wanted
+*              tone on each part
 *   IREF       in, reference current INTO the pin, 5 uA
 *   CAPSEL     in, CMOS: 0 = 100 kHz .. 1 MHz
 *   RST_N      in, CMOS, active low: oscillator precharged, latch in its start state

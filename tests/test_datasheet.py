@@ -353,6 +353,45 @@ class RangeRecord(unittest.TestCase):
                     ds.read_record(p)
 
 
+class EarlierDesign(unittest.TestCase):
+    """A section whose figures come from a run of an earlier design says so at its head, with the
+    present figure; a run of a later tree gets no such sentence."""
+
+    def test_commits_named_by_the_labels(self):
+        self.assertEqual(ds.earlier_commits(["sign-off run at commit e56524f, 2026-12-23 19:27 UTC"]),
+                         ["e56524f"])
+        # both, in EARLIER_RUNS' order whatever the labels' order; a full hash names its short one
+        for labels in (["signoff sim at tt, 7e8dce8 with uncommitted changes", "run at e56524f0123"],
+                       ["run at e56524f0123", "signoff sim at tt, 7e8dce8 with uncommitted changes"]):
+            self.assertEqual(ds.earlier_commits(labels), ["7e8dce8", "e56524f"])
+        # a later commit, a hash that only contains one, a date: none
+        self.assertEqual(ds.earlier_commits(["sign-off run at commit 351690c, 2026-12-25 10:00 UTC",
+                                             "run at 0e56524f", "tree of 2026-12-23"]), [])
+        self.assertEqual(ds.earlier_commits([]), [])
+
+    def test_sections_of_an_earlier_run(self):
+        with tempfile.TemporaryDirectory() as run:
+            old, new = "sign-off run at commit e56524f, 2026-12-23 19:27 UTC", "sign-off run at commit 351690c, x"
+            for section, present in ((lambda lab: ds.idd_section(run, lab), ds.PRESENT_IDD),
+                                     (lambda lab: ds.thd_section(run, {}, lab), ds.PRESENT_CODES)):
+                text = "\n".join(section(old))
+                self.assertIn("of the design at e56524f, before vi_conv's", text)
+                self.assertIn(present, text)
+                # the sentence at the head, before the section's own text
+                self.assertLess(text.index("of the design at e56524f"), text.index(old))
+                text = "\n".join(section(new))
+                self.assertNotIn("of the design at", text)
+                self.assertNotIn(present, text)
+            # the mismatch sentence stands whatever the run
+            self.assertIn("seed 7 gave -34.07 dBc", "\n".join(ds.thd_section(run, {}, new)))
+        entry = {"figs": {k: None for k in ds.RANGE_FIGS}, "command": "c", "netlist": "n"}
+        runs = {"chain_100k": dict(entry, run="signoff sim at tt, 7e8dce8 with uncommitted changes"),
+                "chain_1m": dict(entry, run=old)}
+        self.assertIn("of the design at 7e8dce8 and e56524f", "\n".join(ds.range_section(runs, "x")[0]))
+        runs = {"chain_1m": dict(entry, run=new)}
+        self.assertNotIn("of the design at", "\n".join(ds.range_section(runs, "x")[0]))
+
+
 class Whole(unittest.TestCase):
     def test_missing_run_folder_fails(self):
         with tempfile.TemporaryDirectory() as d:

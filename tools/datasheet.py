@@ -308,6 +308,49 @@ def git_commit_of(path):
         return None
 
 
+# ---- runs of an earlier design ----
+# Runs made on a design earlier than the present netlists, by the commit each ran on. A section
+# whose figures come from one of them says so at its head, with the present netlists' figure where
+# a later run of the project has one; a sheet written from a run of a later tree names none of
+# these commits and carries no such sentence.
+EARLIER_RUNS = ("7e8dce8", "e56524f")
+EARLIER_DESIGN = ("before vi_conv's and dac6's cascoded copies of I_TUN (D15), the filter's current "
+                  "plan (docs/notes/filter-current-plan.md) and biquad 2's redraw "
+                  "(docs/notes/layout-biquad2-redraw.md)")
+PRESENT_CODES = ("Reference codes of the filter's current plan with biquad 2 redrawn: 1 MHz 24 / 19 / 52, "
+                 "200 kHz 14 / 14 / 46 (tt / ss_cold / ff_hot; chain_1m and chain_200k by signoff sim, "
+                 "nominal, schematic with biquad 2 extracted, on the tree of 42a9d44 and, for 1 MHz at "
+                 "ss_cold and ff_hot and 200 kHz at ff_hot, of 6498ea3; docs/notes/filter-current-plan.md, "
+                 "signoff/pending ref_code_range).")
+PRESENT_IDD = ("idd_1m of the filter's current plan with biquad 2 redrawn: 328.4 uA at tt, 335.8 uA with "
+               "the calibration logic's 7.4 uA (limit 380 uA; chain_1m by signoff sim, nominal, schematic "
+               "with biquad 2 extracted, on the tree of 42a9d44, docs/notes/filter-current-plan.md; the "
+               "logic's share from the flow's report_power, signoff/pending idd_1m_logic).")
+# THD and amplitude over mismatch seeds: make mc's record (not in CI)
+MISMATCH_THD = ("Over mismatch the THD row and the amplitude row are not met: at ss_cold, 200 kHz, seed 7 "
+                "gave -34.07 dBc (limit -42), and at 1 MHz seed 1 gave 79.3 mV (amp_1m, 80 .. 130 mV) "
+                "(chain_200k and chain_1m by signoff sim over signoff's fixed seeds, the design of 6498ea3, "
+                "schematic with biquad 2 extracted; 8 seeds at 200 kHz and 7 at 1 MHz finished of 10; "
+                "docs/mc.md). The chain over seeds at tt and ff_hot was not run.")
+
+
+def earlier_commits(labels):
+    """The commits of EARLIER_RUNS that the run labels name, in EARLIER_RUNS' order. A label names a
+    commit by a hexadecimal word of 7 .. 40 digits that starts with the commit's short hash."""
+    words = {w.lower() for lab in labels for w in re.findall(r"\b[0-9a-fA-F]{7,40}\b", lab)}
+    return [c for c in EARLIER_RUNS if any(w.startswith(c) for w in words)]
+
+
+def earlier_note(labels, present=None):
+    """The lines at the head of a section whose figures come from a run of an earlier design (labels:
+    the section's run labels), with the present netlists' figure `present`; [] for later runs."""
+    got = earlier_commits(labels)
+    if not got:
+        return []
+    L = [f"The figures of this section are of the design at {' and '.join(got)}, {EARLIER_DESIGN}.", ""]
+    return L + ([present, ""] if present else [])
+
+
 # benches whose figures come from the real-number model: the netlist column says what they hold
 MODEL_BENCHES = {
     "model_search": "model (parameters from schematic block runs, biquad 2 extracted)",
@@ -425,7 +468,7 @@ def build(run, a):
         L.append(f"| {k['name']} | {k['process']} | {k['vdd']} V | {k['temp']} C | "
                  f"{k.get('res', 'typical')} | {k.get('cap', 'typical')} |")
 
-    L += ["", "## Characteristics", "",
+    L += ["", "## Characteristics", "", *earlier_note([label]),
           "Each row with its limit and its figure at each corner. '-': the row is not judged at "
           "that corner (specified at typical only, or a row of mismatch seeds). A row with mismatch seeds gives "
           "the range over its fixed seeds, which signoff draws at tt only. Missed figures are in bold; status is "
@@ -500,7 +543,7 @@ def chain_figures(run, bench, corner):
 
 
 def thd_section(run, values, label):
-    L = ["## THD", "",
+    L = ["## THD", "", *earlier_note([label], PRESENT_CODES),
          "THD sums the 2nd to 9th harmonics by power over 8 whole periods of OUTP - OUTN "
          "(benches/lib/spectrum.py), after settling, with the reference code held: the code whose "
          "transistor AC centre is nearest the measured oscillator frequency at that corner "
@@ -529,7 +572,7 @@ def thd_section(run, values, label):
           "The reference code follows the corner (the DAC trims what the tracking of eq. (5) "
           "leaves); the calibration logic's search is shown from reset in the whole bench only, so "
           "the THD after calibration above is at the reference code, not at a code the search "
-          "found.", ""]
+          "found.", "", MISMATCH_THD, ""]
     return L
 
 
@@ -707,6 +750,7 @@ def range_entries(run, label, runs, record_path):
 def range_section(entries, where):
     """The datasheet's table THD at mid-code and after calibration, and the runs that made it."""
     L = ["## THD at mid-code and after calibration", "",
+         *earlier_note([e["run"] for e in entries.values()]),
          f"At tt, one nominal sample (no mismatch). Mid-code: code {MID_CODE} held; after calibration: "
          "the reference code held (the code whose transistor AC centre is nearest the trimmed "
          "oscillator's frequency). Both run benches/chain.py's trim of I_TUN to the frequency first. "
@@ -797,7 +841,7 @@ def range_plot(entries):
 
 
 def idd_section(run, label):
-    L = ["## Supply current by block", "",
+    L = ["## Supply current by block", "", *earlier_note([label], PRESENT_IDD),
          "Mean current from VDD of each block over the 8 periods of the THD at 1 MHz, reference "
          f"code, printed by chain_1m into its command.log; from the {label}; "
          f"{bench_netlist(run, 'chain_1m', 'schematic')}. The row idd_1m (<= 380 uA) is "

@@ -1,6 +1,6 @@
-bident-sine: a self-calibrating sine excitation generator, 100 kHz .. 1 MHz, THD <= -42 dBc, at
-transistor level on SKY130A at 1.8 V (1.62 .. 1.98 V, -40 .. 105 C), for an impedance-spectroscopy
-chip that measures fluid conductivity and electrode fouling.
+bident-sine: a self-calibrating sine excitation generator, 100 kHz .. 1 MHz, THD <= -42 dBc at the
+nominal corners, at transistor level on SKY130A at 1.8 V (1.62 .. 1.98 V, -40 .. 105 C), for an
+impedance-spectroscopy chip that measures fluid conductivity and electrode fouling.
 
 A triangle relaxation oscillator, tuned by a current, feeds a sixth-order Gm-C bandpass (three
 Tow-Thomas biquads of current-division OTAs) whose bias is a DAC-scaled copy of the same
@@ -24,11 +24,11 @@ the DAC code, so no one aligns it.
 | pin | dir | level and meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.62 .. 1.98), 0 V |
-| ITUN | in, current into the pin | tuning current 0.1 .. 5 uA; f_osc ~ 0.5 MHz/uA |
+| ITUN | in, current into the pin | tuning current 0.1 .. 5 uA; f_osc 0.51 .. 0.64 MHz/uA at tt (5 and 0.1 uA), 0.36 .. 0.92 MHz/uA over the corners and the pin range (osc_span by signoff sim, schematic, docs/notes/filter-dac-copy-cascode.md), so I_TUN is set to the wanted tone on each part |
 | IREF | in, current into the pin | bench reference current, 5 uA |
 | CAPSEL | in, CMOS | 0: 100 kHz .. 1 MHz; 1: capacitors x10 (the 10 .. 100 kHz range, later work) |
 | START | in, CMOS | a rising edge starts a calibration |
-| RST_N | in, CMOS, async | low: logic idle with code 27, DONE = 0, oscillator precharged |
+| RST_N | in, CMOS, async | low: logic idle with code 27, DONE = 0, oscillator precharged. Must be held low at power-up until VDD has settled: the logic's flops have no power-on reset and the oscillator's start state (precharge, latch) is set by RST_N alone, so neither has a defined start without it. The whole bench releases it 1 us after a 1 us supply ramp (rows main and main_logic met at tt, ss_cold and ff_hot, sign-off run at e56524f) |
 | CLK | in, CMOS | slow clock, 1 MHz +-10 % |
 | OUTP, OUTN | out | differential sine, common mode VDD/2, load 0.5 pF per side |
 | DONE | out | 0 from reset, START or a CAPSEL edge until a search ends |

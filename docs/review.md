@@ -66,7 +66,7 @@ not yet addressed (signoff/pending).
 
 | id | finding | shown by | result |
 |---|---|---|---|
-| D11 | mismatch at the slow corner breaks the THD row (HD2 made in biquads 2 and 3) | the current plan changed (I_C = 2 I_DAC, R_S raised at the same Gm, cascoded sinks; docs/notes/filter-current-plan.md, nine attempts); `filter_hd` (benches/filter_hd.py: the filter alone on a clean sine at 200 kHz and 1 MHz, HD2 at each biquad's node 1; row filter_hd2, <= -60 dBc, 10 seeds at every corner); `make mc` (docs/mc.md) | not met. filter_hd over seeds (schematic, tree of 1b5efce): worst HD2 at the output -45.4 / -31.4 / -45.0 dBc (tt 10 seeds / ss_cold 6 / ff_hot 10); with biquad 2 extracted (the design of 6498ea3, 3 seeds a corner): -48.1 / -44.4 (2 seeds) / -49.6; the chain over 8 seeds at ss_cold (docs/mc.md): THD -44.8 .. -49.2 dBc at 1 MHz, at 200 kHz -34.1 on seed 7 and -42.5 .. -50.9 on the others; made in the OTAs alone: biquad 3's gm3 by its translinear loop (D9's mechanism), biquad 2 by the sinks' mismatch (DC offsets of tens of mV at the nodes, +175 mV on the worst seed) together with the input stage's (docs/notes/filter-hd2-where.md). Sinks 4/2 with the CMFB diode at 1/2 gave 5 .. 9 dB less on two seeds in scratch, not made (the CMFB line's load). chain_1m nominal, tree of 42a9d44: THD -55.0 / -49.9 / -55.4 dBc; idd_1m 328.4 uA at tt (335.8 with the logic's 7.4, limit 380); ota_lin over 10 seeds at tt, schematic: HD2 worst -51.2 dBc (-45.4 before), ota_hd3 -63.8 dBc nominal |
+| D11 | mismatch at the slow corner breaks the THD row (HD2 made in biquads 2 and 3) | the current plan changed (I_C = 2 I_DAC, R_S raised at the same Gm, cascoded sinks; docs/notes/filter-current-plan.md, nine attempts); `filter_hd` (benches/filter_hd.py: the filter alone on a clean sine at 200 kHz and 1 MHz, HD2 at each biquad's node 1; row filter_hd2, <= -60 dBc, 10 seeds at every corner); `make mc` (docs/mc.md) | not met. filter_hd over seeds (schematic, tree of 1b5efce): worst HD2 at the output -45.4 / -31.4 / -45.0 dBc (tt 10 seeds / ss_cold 6 / ff_hot 10); with biquad 2 extracted (the design of 6498ea3, 3 seeds a corner): -48.1 / -44.4 (2 seeds) / -49.6; the chain over 7 (1 MHz) and 8 (200 kHz) seeds at ss_cold (docs/mc.md): THD -44.8 .. -49.2 dBc at 1 MHz, at 200 kHz -34.1 on seed 7 and -42.5 .. -50.9 on the others; made in the OTAs alone: biquad 3's gm3 by its translinear loop (D9's mechanism), biquad 2 by the sinks' mismatch (DC offsets of tens of mV at the nodes, +175 mV on the worst seed) together with the input stage's (docs/notes/filter-hd2-where.md). Sinks 4/2 with the CMFB diode at 1/2 gave 5 .. 9 dB less on two seeds in scratch, not made (the CMFB line's load). chain_1m nominal, tree of 42a9d44: THD -55.0 / -49.9 / -55.4 dBc; idd_1m 328.4 uA at tt (335.8 with the logic's 7.4, limit 380); ota_lin over 10 seeds at tt, schematic: HD2 worst -51.2 dBc (-45.4 before), ota_hd3 -63.8 dBc nominal |
 | D12 | the search ends above the reference code (the gain rises with the code) | the nodes' loss cut (cascoded sinks on a local VNC, 80/2 output cascodes, C_S across R_S; docs/notes/filter-current-plan.md); `filter_gain` (benches/filter_gain.py: the chain's AC peak gain at codes 0 .. 63 and each biquad's Q; row gain_flat, <= 0.25 dB, every corner) | not met. filter_gain on the schematic (tree of 6037507): 0.099 / 0.518 / 0.812 dB at 1 MHz (tt / ss_cold / ff_hot; Q 1.51 .. 1.55 / 1.39 .. 1.40 / 1.63 .. 1.73); with biquad 2 extracted (tree of 42a9d44) 0.327 / 0.287 / 1.048 dB. Cause: the OTA's excess phase at f0 changes over the code, the D1/D2 pole (fixed by I_B, slower when hot) against the R_S C_S lead (R and C corners); three attempts in docs/notes/filter-gain-slope.md. The search row itself stays with the loop's half |
 | D13 | the reference code is found for a tone the chain does not make | - | not yet addressed (signoff/pending d13_tone_where_made); chain_1m prints f_out beside f_osc: 980.8 against 989.9 kHz at ss_cold (tree of 42a9d44) |
 | D14 | the search's "100 kHz" and "1 MHz" are currents | - | not yet addressed (signoff/pending d14_search_tones) |
